@@ -1,0 +1,65 @@
+PYTHON3 ?= python3
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
+
+export PYTHONPATH := $(CURDIR)/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv seq seq-sim test demo signoff ntf loop clean
+
+all: seq seq-sim test
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# SEQUENCER
+seq: build/spice/seq.spice
+
+build/spice/seq.spice: rtl/seq.sv scripts/seq_synth.tcl
+	mkdir -p build/spice
+	TMPDIR=/tmp $(YOSYS) -q -l build/seq_synth.log -c scripts/seq_synth.tcl
+
+seq-sim: build/seq_tb.vvp
+	$(VVP) -n build/seq_tb.vvp | tee build/seq_tb.log
+	tail -n 1 build/seq_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/seq.sv tests/seq_tb.sv
+
+# BENCH CLOCK
+benches/clock.inc: benches/clock_pwl.py
+	$(PYTHON3) benches/clock_pwl.py
+
+# TESTS
+test: venv seq seq-sim
+	$(PYTHON) -m pytest -q tests
+
+# TOP-LEVEL CONVERSION AT TYPICAL
+demo: venv seq
+	signoff sim signoff/cadtrilevel.toml sine --corner tt
+	$(PYTHON) -m cadtrilevel.plot $(SINE_RUN)/bits.txt doc/sine_tt.png
+
+# SIGN-OFF
+signoff: venv seq
+	signoff run signoff/cadtrilevel.toml
+
+# COEFFICIENTS
+ntf: venv
+	$(PYTHON) -m cadtrilevel.ntf
+
+loop: venv
+	$(PYTHON) -m cadtrilevel.loop
+
+clean:
+	rm -rf build

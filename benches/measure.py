@@ -1,0 +1,75 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from cadtrilevel.measure import MeasureError, codes_from_waveforms, read_wrdata, sine_amplitude, windowed_mean
+from cadtrilevel.settle import crossing_time, wake_times
+
+# BENCH TIMING
+# Every top-level bench starts CLK at 0.5 us; codes are read at CLK rising edges, half a clock
+# after the comparators decide.
+PERIOD = 3.90625e-6
+CLOCK_FIRST_RISE = 0.5e-6
+CLOCK = 1 / PERIOD
+DC_SETTLE = 32
+SINE_START = 64
+SINE_SAMPLES = 256
+WINDOW = 256
+
+
+def codes_after_ready(path):
+    time, values = read_wrdata(path)
+    if values.shape[1] != 4:
+        raise MeasureError(f"{path} needs DP, DN, READY and the input level, found {values.shape[1]} vectors")
+    dp, dn, ready, level = values.T
+    vth = float(np.max(ready)) / 2
+    t_ready = crossing_time(time, ready, vth)
+    first = int(np.ceil((t_ready - CLOCK_FIRST_RISE) / PERIOD))
+    t0 = CLOCK_FIRST_RISE + first * PERIOD
+    return codes_from_waveforms(time, dp, dn, t0, PERIOD, vth), float(np.median(level))
+
+
+def run_dc(folder):
+    codes, dc_fs = codes_after_ready(os.path.join(folder, "bits.txt"))
+    mean = windowed_mean(codes[DC_SETTLE:], WINDOW)
+    print(f"mean_fs = {mean:.6f}")
+    print(f"error_pct_fs = {100 * (mean - dc_fs):.4f}")
+
+
+def run_sine(folder):
+    codes, amplitude = codes_after_ready(os.path.join(folder, "bits.txt"))
+    fitted = sine_amplitude(codes, CLOCK, 1000.0, SINE_START, SINE_SAMPLES)
+    print(f"amplitude_fs = {fitted:.6f}")
+    print(f"amplitude_error_pct_fs = {100 * (fitted - amplitude):.4f}")
+
+
+def run_wake(folder):
+    path = os.path.join(folder, "wake.txt")
+    time, values = read_wrdata(path)
+    names = ["enable", "ready", "x1p", "x1n", "x2p", "x2n", "vg1p", "vg1n", "vbp", "vdda"]
+    if values.shape[1] != len(names):
+        raise MeasureError(f"{path} needs {len(names)} vectors, found {values.shape[1]}")
+    columns = dict(zip(names, values.T), time=time)
+    ready, settled = wake_times(columns, CLOCK_FIRST_RISE, PERIOD)
+    print(f"ready_only_us = {ready * 1e6:.3f}")
+    print(f"settled_us = {settled * 1e6:.3f}")
+    print(f"ready_us = {max(ready, settled) * 1e6:.3f}")
+    print(f"settle_margin_us = {(ready - settled) * 1e6:.3f}")
+
+
+def main():
+    commands = {"dc": run_dc, "sine": run_sine, "wake": run_wake}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        sys.exit(f"usage: measure.py {{{','.join(commands)}}}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        commands[sys.argv[1]](folder)
+    except (MeasureError, ValueError) as error:
+        sys.exit(f"measure.py {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+* KLU is faster on the whole macro. Every top-level transient also keeps its step at 5 ns or
+* less, because 50 ns steps across the phase edges flipped a code latch now and then.
+.option klu
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp refp_src 0 1.35
+rrefp refp_src refp 10
+crefp refp 0 100n
+vrefn refn_src 0 0.45
+rrefn refn_src refn 10
+crefn refn 0 100n
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 10
+cvcm vcm 0 100n
+
+* BIAS CURRENT
+* The source is gated with ENABLE and returns to VDDA, so any current through the pin counts.
+ibias vdda ibias pwl(0 0 {t_enable} 0 {t_enable+2n} 5u)
+ribias vdda ibias 10meg
+
+* CLOCK AND ENABLE
+.include clock.inc
+venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd})
+renable enable_src enable 100
+
+* REFP current into the macro
+vrefp_in refp refp_pin 0
+xdut inp inn refp_pin refn vcm ibias clk enable ready dp dn vdda vddd 0 cadtrilevel
+
+* PIN LOADS
+cready ready 0 50f
+cdp dp 0 50f
+cdn dn 0 50f

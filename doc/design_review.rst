@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading the requirements and the plan and
+working concrete cases through it. Every finding below was shown with a failing case and the plan
+was changed. A second reading of the plan added the last row. Where the covering test is not built
+yet, the case stands in ``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - DAC sign. With code +1 driving the positive Cd1 plate from VCM to REFN, a +0.5 FS input
+       makes x1 integrate u + v. The loop locks at +1 from the second clock and the windowed mean
+       is 50% FS off.
+     - blocks every row
+     - Code +1 drives the positive-side plate to REFP and the negative side to REFN.
+     - ``integ1_step`` bench: code 0, +1 and -1 at u = +0.25 FS must step x1 by k1 (u - v),
+       row ``dac_step``. The dc bench writes x1 beside the bitstream.
+   * - 2
+     - Mid-rail switches. At ss_cold and 1.62 V a standard-threshold transmission gate is off from
+       about 0.77 to 0.97 V (25 to 250 kohm), so Cd1 recovers only part of the way to VCM and the
+       DAC charge depends on the last code.
+     - blocks dc, function and wake at ss_cold
+     - PMOS lvt input pair with virtual grounds near 0.45 V reached by NMOS switches. Every switch
+       on a mid-rail node is an lvt transmission gate.
+     - ``switch`` bench at ss_cold, row ``switch_ron`` (5 kohm at most). The standard gate reads
+       247 kohm at 0.9 V in the same sweep.
+   * - 3
+     - Offset and noise doubled. Cs1 and Cd1 both move their top plates onto the virtual ground,
+       so an OTA offset v is integrated as 2v referred to the input. Small input and load devices
+       give 8 mV (3 sigma) against the 6 mV limit.
+     - blocks the offset row as sized
+     - Budgets carry the factor 2. Input devices and folding sources and sinks are sized near
+       400 um2 at a gm/Id near 5.
+     - ``offset`` bench, 30 samples. A sample with a known 1 mV input-pair shift must read 2 mV
+       (pending).
+   * - 4
+     - Sine fit. A least-squares fit of the raw bitstream over two periods has a spread of 0.1% FS
+       and up to 0.4% FS on the ideal loop, which leaves 0.1% for the circuit.
+     - costs margin
+     - sinc3 of 16 taps before the fit, its gain at 1 kHz divided out, over one period.
+     - Unit test of the fit on an ideal-loop bitstream at 12 phases, 0.05% FS tolerance.
+   * - 5
+     - Drawn block not judged. Kind models has no DRC, LVS or extraction check, and a drawn integ1
+       with its OTA as a child cell would leave the ota1 bench on the schematic.
+     - blocks ota1_gain as extracted
+     - integ1 is one drawn leaf with its virtual grounds as ports and gets a configuration of kind
+       analog with its own row.
+     - A signoff run listing DRC, LVS and extraction items for integ1 (pending until the layout).
+   * - 6
+     - Agreement at one sign. A model that misses a 1 mV offset and has a -0.22% gain error agrees
+       at +0.5 FS and misses by 0.22% at -0.5 FS.
+     - minor
+     - The agreement row is judged at both +0.5 and -0.5 FS.
+     - dc bench at both inputs (agreement pending until the model exists).
+   * - 7
+     - IBIAS in power-down. With only the diode gate pulled down, 1.98 V across the bench source's
+       10 Mohm is 198 nA. With the diode left on the pin, the mirrors copy it eightfold.
+     - blocks pd_current
+     - A series switch disconnects the pin in power-down. The pd bench returns the source and its
+       10 Mohm to VDDA, so any pin current counts.
+     - ``pd`` bench at ff_hot, which also prints the pin current.
+   * - 8
+     - Short ENABLE low. A low pulse between two sampling edges is never seen by the sequencer,
+       so the bias drops for 3.5 us while READY stays high, and with CLK stopped READY is unknown.
+     - blocks wake and seq_reset
+     - ENABLE low clears the synchroniser, counter, READY and the clock enable asynchronously.
+       The first flop's D is tied high and every output comes from a flop.
+     - Icarus testbench with low pulses at several clock phases and with CLK stopped, and one
+       transistor run of a 1 us pulse.
+   * - 9
+     - CI time. The per-bench bounds summed to 183 CPU minutes, and faults on the model and dc
+       rows add about 95 more.
+     - costs margin
+     - Tighter bench lengths, one sine period, faults aimed at short benches. Every bench prints
+       its CPU time.
+     - CI records the time of the whole signoff run.
+   * - 10
+     - Latches at wake. Both SR latches can wake set, and a plain decoder then ties REFP to REFN
+       through two switches for a whole phase.
+     - minor
+     - The latches are cleared while the integrators are in reset. DP acts only while DN is low
+       and DN only while DP is low.
+     - wake bench with both latches set at the start (pending).
+   * - 11
+     - READY before the integrators settle. Shorting Ci1 in reset leaves the virtual grounds near
+       0.9 V at release, and each clock only halves the error. With ENABLE just before the first
+       synchroniser edge, READY rises at 13.7 us with the inputs still 0.2 V high, and the wake
+       row still passes because it takes the later of the two times.
+     - blocks wake in spirit
+     - In reset the virtual grounds are held at REFN and the outputs at VCM, so Ci1 keeps its
+       working charge.
+     - ``wake`` bench prints ``settle_margin_us`` (READY minus settled), row ``wake_settled``
+       (0 at least).

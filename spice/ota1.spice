@@ -1,0 +1,64 @@
+.subckt ota1 inp inn outp outn vdda vss vbp vbpc vbnc vbn vcm ph1 ph1b ph2 ph2b rst rstb
+
+* INPUT PAIR
+* The pair has its own n-well on tail, which keeps its threshold low enough for the 0.45 V input common mode at ss_cold.
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=92 l=10 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1.35 ad=174 as=174 pd=1200.58 ps=1200.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1.35 ad=174 as=174 pd=1200.58 ps=1200.58
+
+* FOLDING SINKS
+* The control devices carry a quarter of the sink current at half the length. Their small gate keeps the CMFB capacitive divider near one half.
+xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xctlp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xctln foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* CASCODES
+* The PMOS cascodes are lvt because standard devices would need vbpc below 0.1 V at ss_cold.
+xncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcp outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpcn outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SOURCES
+xsrcp srcp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsrcn srcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* COMMON-MODE FEEDBACK
+xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrp crtopp crbotp sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
+xcrn crtopn crbotn sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
+
+* REFRESH ON PH2, SHARE ON PH1
+* The refresh capacitors are charged on ph2 and shared on ph1, so they stay off the outputs while the integrator integrates.
+xs2vpn crbotp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2vpp crbotp ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2vnn crbotn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2vnp crbotn ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpn crtopp ph2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpp crtopp ph2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnn crtopn ph2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnp crtopn ph2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1opn crbotp ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1opp crbotp ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1onn crbotn ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1onp crbotn ph1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cpn crtopp ph1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cpp crtopp ph1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cnn crtopn ph1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cnp crtopn ph1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PRESET
+* Holds cmc at vbn during rst. With the outputs held at vcm the capacitors then carry their operating charge.
+xspren cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsprep cmc rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOAD ESTIMATE
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+cwfoldp foldp vss 10f
+cwfoldn foldn vss 10f
+cwtail tail vss 10f
+cwcmc cmc vss 8f
+.ends

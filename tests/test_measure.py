@@ -1,0 +1,197 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cadtrilevel import loop, measure, ntf
+
+CASES = Path(__file__).parent / "cases"
+PYTHON_DIR = Path(__file__).resolve().parents[1] / "python"
+PERIOD = 1 / 256000.0
+CASE_CODES = [1, 0, -1, -1, 0, 1, 1, 0]  # levels change 0.1 period into each clock
+
+
+def write_pairs(path, time, *vectors, names=None):
+    with open(path, "w") as handle:
+        if names:
+            handle.write(" ".join(f"time {name}" for name in names) + "\n")
+        for row in range(len(time)):
+            handle.write(" ".join(f"{time[row]:.8e} {vector[row]:.8e}" for vector in vectors) + "\n")
+
+
+def run_command(*args):
+    return subprocess.run([sys.executable, "-m", "cadtrilevel.measure", *map(str, args)],
+                          capture_output=True, text=True, cwd=PYTHON_DIR)
+
+
+# WAVEFORM FILE
+def test_ngspice_pairs_give_the_known_codes():
+    codes = measure.read_codes(CASES / "codes_pairs.txt", 0.6 * PERIOD, PERIOD, 0.9)
+    assert list(codes) == CASE_CODES
+
+
+def test_sampling_phase_matters():
+    # Sampling just before each change reads the previous clock's code.
+    codes = measure.read_codes(CASES / "codes_pairs.txt", 1.05 * PERIOD, PERIOD, 0.9)
+    assert list(codes) == CASE_CODES[:-1]
+
+
+def test_vector_names_and_single_scale(tmp_path):
+    time = np.arange(6) * PERIOD
+    dp = np.array([1.8, 0, 0, 1.8, 0, 0])
+    dn = np.array([0, 0, 1.8, 0, 1.8, 0])
+    named = tmp_path / "named.txt"
+    write_pairs(named, time, dp, dn, names=["v(dp)", "v(dn)"])
+    single = tmp_path / "single.txt"
+    with open(single, "w") as handle:
+        handle.write("time v(dp) v(dn)\n")
+        for row in zip(time, dp, dn):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    for path in (named, single):
+        assert list(measure.read_codes(path, 0.0, PERIOD, 0.9)) == [1, 0, -1, 1, -1, 0]
+
+
+def test_threshold_is_used(tmp_path):
+    time = np.arange(4) * PERIOD
+    path = tmp_path / "levels.txt"
+    write_pairs(path, time, np.array([1.0, 0.8, 1.0, 0.8]), np.zeros(4))
+    assert list(measure.read_codes(path, 0.0, PERIOD, 0.9)) == [1, 0, 1, 0]
+    assert list(measure.read_codes(path, 0.0, PERIOD, 0.7)) == [1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "both_high.txt", "missing.txt"])
+def test_bad_files_are_refused(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_codes(CASES / name, 0.5 * PERIOD, PERIOD, 0.9)
+
+
+def test_empty_file_is_refused(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_codes(path, 0.0, PERIOD, 0.9)
+
+
+def test_first_sample_outside_the_record_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.read_codes(CASES / "codes_pairs.txt", 9 * PERIOD, PERIOD, 0.9)
+
+
+# FILTERS
+def test_triangular_window():
+    weights = measure.triangular_window(256)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[0] == pytest.approx(1 / 16512)
+    assert weights[127] == weights[128] == pytest.approx(128 / 16512)
+    assert np.array_equal(weights, weights[::-1])
+
+
+def test_windowed_mean_weights_the_middle():
+    codes = np.zeros(300)
+    codes[127:129] = 1
+    assert measure.windowed_mean(codes, 256) == pytest.approx(256 / 16512)
+    assert measure.windowed_mean(-codes, 256) == pytest.approx(-256 / 16512)
+    edge = np.zeros(256)
+    edge[0] = 1
+    assert measure.windowed_mean(edge, 256) == pytest.approx(1 / 16512)
+
+
+def test_windowed_mean_needs_a_full_window():
+    with pytest.raises(measure.MeasureError):
+        measure.windowed_mean(np.ones(255), 256)
+
+
+def test_sinc3_impulse_response():
+    impulse = np.zeros(60)
+    impulse[0] = 1
+    response = measure.sinc3(impulse)
+    box = np.ones(16) / 16
+    assert response[:46] == pytest.approx(np.convolve(np.convolve(box, box), box))
+    assert response[46:] == pytest.approx(0)
+    assert response.sum() == pytest.approx(1.0)
+
+
+def test_sinc3_gain_matches_a_filtered_sine():
+    clock, frequency = 256000.0, 1000.0
+    n = np.arange(4096)
+    filtered = measure.sinc3(np.cos(2 * np.pi * frequency / clock * n))
+    gain = measure.sinc3_gain(frequency, clock)
+    assert gain == pytest.approx(0.98096, abs=1e-5)
+    assert np.max(np.abs(filtered[100:])) == pytest.approx(gain, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
+def test_sine_amplitude_of_a_clean_sine(phase):
+    n = np.arange(320)
+    codes = 0.05 + 0.7 * np.sin(2 * np.pi * n / 256 + phase)
+    assert measure.sine_amplitude(codes, 256000.0, 1000.0, 64, 256) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_sine_fit_limits():
+    with pytest.raises(measure.MeasureError):
+        measure.sine_amplitude(np.zeros(300), 256000.0, 1000.0, 20, 256)
+    with pytest.raises(measure.MeasureError):
+        measure.sine_amplitude(np.zeros(300), 256000.0, 1000.0, 64, 256)
+
+
+# DESIGN REVIEW
+@pytest.mark.parametrize("phase_index", range(12))
+def test_sine_fit_on_the_ideal_loop(phase_index):
+    a1, a2 = ntf.ciff_coefficients(ntf.synthesize())
+    amplitude = 10 ** (-3 / 20)
+    u = loop.tone(-3.0, 1000.0, points=64 + 256, phase=np.pi * phase_index / 12)
+    codes, _, _ = loop.simulate(u, a1, a2)
+    error = 100 * (measure.sine_amplitude(codes, 256000.0, 1000.0, 64, 256) - amplitude)
+    assert abs(error) < 0.05
+
+
+@pytest.mark.parametrize("dc", [-0.5, 0.5])
+def test_windowed_mean_on_the_ideal_loop(dc):
+    a1, a2 = ntf.ciff_coefficients(ntf.synthesize())
+    codes, _, _ = loop.simulate(np.full(64 + 256, dc), a1, a2)
+    assert abs(100 * (measure.windowed_mean(codes[64:], 256) - dc)) < 0.02
+
+
+# COMMANDS
+def test_dc_command(tmp_path):
+    path = tmp_path / "dc.txt"
+    codes = np.array([1, 0] * 160)
+    time = np.arange(len(codes)) * PERIOD
+    write_pairs(path, time, 1.8 * (codes == 1), 1.8 * (codes == -1))
+    result = run_command("dc", path, "--t0", 0, "--period", PERIOD, "--vth", 0.9, "--dc-fs", 0.25)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "error_pct_fs = 25.0000"
+
+
+def test_sine_command(tmp_path):
+    a1, a2 = ntf.ciff_coefficients(ntf.synthesize())
+    amplitude = 10 ** (-3 / 20)
+    codes, _, _ = loop.simulate(loop.tone(-3.0, 1000.0, points=64 + 256), a1, a2)
+    path = tmp_path / "sine.txt"
+    time = (np.arange(len(codes)) + 0.5) * PERIOD
+    write_pairs(path, time, 1.8 * (codes == 1), 1.8 * (codes == -1))
+    result = run_command("sine", path, "--t0", 0.5 * PERIOD, "--period", PERIOD, "--vth", 0.9,
+                         "--amplitude", amplitude)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.split("=")
+    assert name.strip() == "amplitude_error_pct_fs"
+    assert abs(float(value)) < 0.05
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "both_high.txt", "missing.txt"])
+def test_commands_fail_without_a_figure(name):
+    for command, option, value in (("dc", "--dc-fs", 0.5), ("sine", "--amplitude", 0.7)):
+        result = run_command(command, CASES / name, "--t0", 0.5 * PERIOD, "--period", PERIOD,
+                             "--vth", 0.9, option, value)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+        assert result.stderr
+
+
+def test_too_few_samples_fail_without_a_figure():
+    result = run_command("dc", CASES / "codes_pairs.txt", "--t0", 0.6 * PERIOD, "--period", PERIOD,
+                         "--vth", 0.9, "--dc-fs", 0.0)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

@@ -1,0 +1,27 @@
+# Comparator
+
+The comparator (spice/comp.spice) is a StrongARM latch with lvt NMOS inputs, followed by two inverter stages on each side and an SR latch that holds q through the reset half of the clock.
+
+| port | dir | description |
+|---|---|---|
+| inp, inn | in | summing-node top plates, 0.9 V common mode (0.65 to 1.15 V) |
+| clk | in | cclk from the clock generator, high evaluates, a few ns wide |
+| clr | in | high forces q low and holds it |
+| q | out | 1 when inp was above inn at the last rising edge of clk, 50 fF |
+| vdda, vss | supply | |
+
+## Operation
+
+While clk is low the four internal nodes of the latch are precharged to vdda and the stacked tail is off, so no current flows. When clk rises the input pair discharges its two drains at rates set by the input difference, and the cross-coupled pair regenerates. The losing side of the latch pulls one of the two inverter chains, which sets or resets the SR latch. The second inverter on each side keeps the state of the SR latch from loading the StrongARM outputs unequally. clr enters the reset side of the SR latch, so it overrides a decision taken while the integrators are still held in reset.
+
+The StrongARM devices are standard-threshold PMOS because they have no drain voltage across them while clk is low. The PMOS devices of the inverters, the SR latch and the output buffer are hvt to keep the idle leakage low.
+
+## Results
+
+| corner | t_decide_ns at 0.9 V | at 0.65 V | at 1.15 V | cpu_s |
+|---|---|---|---|---|
+| tt | 0.89 | 1.70 | 0.79 | 6.2 |
+| ss_cold | 1.49 | 3.55 | 1.29 | 6.1 |
+| ff_hot | 0.74 | 1.29 | 0.60 | 6.4 |
+
+Every case gives `sign_ok = 1` for +1 mV followed by -1 mV. The supply current with clk low is 0.8 nA at ff_hot. These are schematic figures; the offset has not yet been simulated with mismatch.
