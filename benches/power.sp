@@ -13,7 +13,7 @@ rinn inn_src inn 1k
 .control
 set num_threads=1
 save v(ready) v(vdda) v(vddd) v(refp_src) v(refn_src) v(vcm_src) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm)
-tran 10n 90u 0 5n
+tran 10n 90u 0 50n
 
 * 16 clocks from the first CLK edge after READY
 meas tran t_ready when v(ready)=0.9 rise=1

@@ -1,5 +1,4 @@
-* KLU is faster on the whole macro. Every top-level transient also keeps its step at 5 ns or
-* less, because 50 ns steps across the phase edges flipped a code latch now and then.
+* KLU is faster on the whole macro.
 .option klu
 
 * SUPPLIES AND REFERENCES

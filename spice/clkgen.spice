@@ -84,8 +84,11 @@ xen2_gate_inv en2gb en2g vddd vss clkgen_inv
 * PHASE 1 REQUEST
 xreq1 clki en1g ok1 req1b vddd vss clkgen_nand3
 xreq1_inv req1b early1 vddd vss clkgen_inv wn=0.84 wp=2
-xlate1_delay early1 early1d vddd vss clkgen_delay cap=20
+* The late phase 1 is held twice as long as the comparator window below, so the summing
+* inputs stay still until the comparators are back in reset.
+xlate1_delay early1 early1d vddd vss clkgen_delay cap=40
 xlate1 early1 early1d late1b vddd vss clkgen_nor2
+xwindow_delay early1 early1w vddd vss clkgen_delay cap=20
 xearly1 early1 early1b vddd vss clkgen_inv wn=0.84 wp=2
 
 * PHASE 2 REQUEST
@@ -105,14 +108,16 @@ xgap2a ph2_low gap2 vddd vss clkgen_delay cap=100
 xgap2b gap2 ok1 vddd vss clkgen_delay cap=100
 
 * COMPARATOR CLOCK
-* cclk is high only between the fall of the early and the late phase 1, so the comparators
-* decide and are back in reset before the summing inputs move again. Left in evaluation
-* through phase 2, they were flipped by the summing-node reset and set DP and DN together.
+* cclk is high for a few ns after the early phase 1 falls, and falls again before the late
+* phase 1 opens the summing bottom plates, so the comparators decide and are back in reset
+* before the summing inputs move. A comparator still in evaluation or in its reset edge when
+* the inputs moved was flipped after its decision and could set DP and DN together.
 * en2d holds cclk off on the first clock after run rises until ph1e is high, so no
-* runt pulse is made when the comparators start. early1 rises one gate ahead of late1b
-* falling, so the start of phase 1 gives no pulse either.
-xcclk_gate early1b en2g en2d cclk_allowb vddd vss clkgen_nand3
-xcclk_window cclk_allowb late1b cclk_window vddd vss clkgen_nor2
+* runt pulse is made when the comparators start. early1 enters the last gate itself, so the
+* start of phase 1 forces cclk low at once. Taken through an inverter and a second gate, it
+* lost that race and made a runt evaluation that flipped both code latches.
+xcclk_gate early1w en2g en2d cclk_allowb vddd vss clkgen_nand3
+xcclk_window early1 cclk_allowb cclk_window vddd vss clkgen_nor2
 xcclk_buffer cclk_window cclkb vddd vss clkgen_inv wn=0.42 wp=1
 xcclk_drive cclkb cclk vddd vss clkgen_inv wn=1 wp=2
 
