@@ -1,17 +1,14 @@
 """Writes benches/clock.inc, the CLK source of the top-level benches.
 
-The 2 ns edges are drawn as 0.1 ns pieces, with flat 0.1 ns pieces for 1 ns after each edge
-and flat 1 ns pieces to 60 ns, so that ngspice takes short steps while the sequencer flops and
-the clock phases switch. With one step across an edge the flops took data launched on the same
-edge at ff_hot, and long steps across the phase edges flipped a code latch now and then
-(doc/notes/seq-clock-steps.md).
+The 2 ns edges are drawn as 0.1 ns pieces, with flat pieces for 1 ns after each edge, so that
+ngspice takes short steps while the sequencer flops switch. With one step across an edge the
+flops took data launched on the same edge at ff_hot (doc/notes/seq-clock-steps.md).
 """
 
 PERIOD_NS = 3906.25
 EDGE_NS = 2.0
 STEP_NS = 0.1
 TAIL_NS = 1.0
-WINDOW_NS = 60
 
 
 def edge(start, rising):
@@ -20,9 +17,6 @@ def edge(start, rising):
     for k in range(1, steps + 1):
         level = min(k * STEP_NS / EDGE_NS, 1.0)
         points.append((start + k * STEP_NS, level if rising else 1.0 - level))
-    settled = 1.0 if rising else 0.0
-    first = int(EDGE_NS + TAIL_NS) + 1
-    points += [(start + k, settled) for k in range(first, WINDOW_NS + 1)]
     return points
 
 

@@ -1,5 +1,6 @@
-* KLU is faster on the whole macro.
-.option klu
+* KLU and tolerances a little looser than the defaults cut the CPU time of a 100 us run at tt
+* by a quarter and gave the same codes as a run with the defaults and finer steps.
+.option klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

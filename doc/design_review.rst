@@ -39,8 +39,8 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - blocks the offset row as sized
      - Budgets carry the factor 2. Input devices and folding sources and sinks are sized near
        400 um2 at a gm/Id near 5.
-     - ``offset`` bench, 30 samples. A sample with a known 1 mV input-pair shift must read 2 mV
-       (pending).
+     - ``offset`` bench, 30 samples. A copy of integ1 with 1 mV in series with one OTA input
+       reads 2.01 mV in the same bench at tt (tests/test_offset_doubling.py, schematic).
    * - 4
      - Sine fit. A least-squares fit of the raw bitstream over two periods has a spread of 0.1% FS
        and up to 0.4% FS on the ideal loop, which leaves 0.1% for the circuit.
@@ -73,8 +73,10 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - blocks wake and seq_reset
      - ENABLE low clears the synchroniser, counter, READY and the clock enable asynchronously.
        The first flop's D is tied high and every output comes from a flop.
-     - Icarus testbench with low pulses at several clock phases and with CLK stopped, and one
-       transistor run of a 1 us pulse.
+     - Icarus testbench with low pulses of 0.1, 1 and 3.5 us at eight clock phases and with CLK
+       stopped, rows ``seq_bench`` and ``seq_reset``. A transistor run of the synthesised netlist
+       with a 1 us pulse restarted the sequence at each corner, before the clock buffer was
+       added.
    * - 9
      - CI time. The per-bench bounds summed to 183 CPU minutes, and faults on the model and dc
        rows add about 95 more.
@@ -88,7 +90,8 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - minor
      - The latches are cleared while the integrators are in reset. DP acts only while DN is low
        and DN only while DP is low.
-     - wake bench with both latches set at the start (pending).
+     - ``wake`` bench starts with both latches set: rows ``wake_latches`` (DP and DN never high
+       together) and ``wake_refp`` (no REFP current before ENABLE).
    * - 11
      - READY before the integrators settle. Shorting Ci1 in reset leaves the virtual grounds near
        0.9 V at release, and each clock only halves the error. With ENABLE just before the first
@@ -97,5 +100,5 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - blocks wake in spirit
      - In reset the virtual grounds are held at REFN and the outputs at VCM, so Ci1 keeps its
        working charge.
-     - ``wake`` bench prints ``settle_margin_us`` (READY minus settled), row ``wake_settled``
-       (0 at least).
+     - ``wake`` bench prints ``settle_margin_us`` (READY minus settled) with ENABLE just before
+       and just after the first synchroniser edge, row ``wake_settled`` (0 at least).
