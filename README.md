@@ -54,7 +54,38 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures (no layout is drawn yet) from one full `signoff run` of commit 59735b4 on a clean clone, at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | 0.015% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.027% FS | ff_hot | met |
+| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | -0.30% FS | ss_cold, +0.5 FS | not measured at ss_cold, -0.5 FS (pending) |
+| first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.06 mV | tt | met (stretch 3 mV missed) |
+| ota1 DC gain (ota1_gain) | 66 dB at least | 72.8 dB | ff_hot | met on the schematic, extracted figure pending |
+| ota1 / ota2 phase margin | 60° at least | 87.5° / 87.4° | ff_hot | met |
+| ota1 / ota2 CM loop phase margin | 45° at least | 88.6° / 88.6° | ss_cold | met |
+| ENABLE to READY and settled (wake) | 20 us | 21.4 us | ff_hot | missed (pending), 17.5 us at tt and ss_cold |
+| VDDA current in power-down (pd_current) | 500 nA | 1.5 nA | ff_hot | met |
+| active power (active_power) | 300 uW | 71.8 uW | tt | met |
+| sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus | met |
+| switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
+| x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.26% FS | ss_cold | met |
+| READY minus settled (project row) | 0 us at least | -3.9 us | ff_hot | missed (pending) |
+| comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
+
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run took 1503 s of wall time on 8 cores. Each top-level transient of 1.1 to 1.3 ms took 12 to 14 CPU minutes.
+
+![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
+
+The plot (`make demo`, here drawn from the sine run of the signoff run above) shows the first 320 codes after READY and their sinc3 output against the input.
+
+## Known limits
+
+- The wake row misses at ff_hot (21.4 us against 20 us), because the second OTA's output common mode needs one clock more than READY allows (doc/notes/wake-ff-hot.md).
+- The dc bench at ss_cold with -0.5 FS found DP and DN both high in 2 of 289 clocks, a comparator latch that keeps its old code when the decision comes late in the short evaluation window (doc/notes/comp-stale-code.md).
+- A top-level transient takes 12 to 14 CPU minutes, so the whole signoff run needs close to its 30 minutes on 8 cores and much longer on fewer cores.
+- For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
 
 ## Use
 
