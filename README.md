@@ -54,7 +54,7 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-All figures are schematic figures (no layout is drawn yet) from one full `signoff run` of commit 59735b4 on a clean clone, at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
+All figures are schematic figures (no layout is drawn yet) from one full `signoff run` of commit 4b48110 on a clean clone (CI run, the same figures as the run of 59735b4), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -73,8 +73,9 @@ All figures are schematic figures (no layout is drawn yet) from one full `signof
 | x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.26% FS | ss_cold | met |
 | READY minus settled (project row) | 0 us at least | -3.9 us | ff_hot | missed (pending) |
 | comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
+| clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run took 1503 s of wall time on 8 cores. Each top-level transient of 1.1 to 1.3 ms took 12 to 14 CPU minutes.
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run took 1371 s of wall time on 8 cores, planted faults included. Each top-level transient of 1.1 to 1.3 ms took 12 to 14 CPU minutes.
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
