@@ -30,8 +30,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - blocks dc, function and wake at ss_cold
      - PMOS lvt input pair with virtual grounds near 0.45 V reached by NMOS switches. Every switch
        on a mid-rail node is an lvt transmission gate.
-     - ``switch`` bench at ss_cold, row ``switch_ron`` (5 kohm at most). The standard gate reads
-       247 kohm at 0.9 V in the same sweep.
+     - ``switch`` bench at ss_cold, row ``switch_ron`` (5 kohm at most). A standard-threshold
+       gate of the same size read 247 kohm at 0.9 V in a one-off sweep at ss_cold (schematic),
+       which is not kept as a bench.
    * - 3
      - Offset and noise doubled. Cs1 and Cd1 both move their top plates onto the virtual ground,
        so an OTA offset v is integrated as 2v referred to the input. Small input and load devices
