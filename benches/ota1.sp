@@ -1,18 +1,33 @@
-ota1 loop gain in the integrating phase of the first integrator
+ota1 loop gain in the integrating phase, reached through the virtual-ground ports of integ1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vsense vdda vddm 0
-vfix fix 0 0.9
+vrefp refp 0 1.35
+vrefn refn 0 0.45
 vcm vcm 0 0.9
 
-* CLOCKS HELD IN PH2
+* INPUT
+vinp inp_src 0 0.9
+rinp inp_src inp 1k
+vinn inn_src 0 0.9
+rinn inn_src inn 1k
+
+* CLOCKS HELD IN PHASE 2, CODE 0
 vph1 ph1 0 0
 vph1b ph1b 0 {vddd}
+vph1e ph1e 0 0
 vph2 ph2 0 {vddd}
 vph2b ph2b 0 0
+vph2e ph2e 0 {vddd}
 vrst rst 0 0
 vrstb rstb 0 {vddd}
+vsp sp 0 0
+vspb spb 0 {vddd}
+vsn sn 0 0
+vsnb snb 0 {vddd}
+vsz sz 0 {vddd}
+vszb szb 0 0
 ven en 0 {vddd}
 
 * BIAS
@@ -21,64 +36,78 @@ rref vdda ibias 10meg
 xbias ibias en vddm 0 vbp vbpc vbnc vbn bias
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn vddm 0 vbp vbpc vbnc vbn vcm ph1 ph1b ph2 ph2b rst rstb ota1
-cloadp outp 0 3p
-cloadn outn 0 3p
+* Cs1 and Cd1 reach the virtual grounds and Ci1 closes the loop inside integ1, so the loop is
+* never broken. In phase 2 the next stages are off x1, and only the wiring of x1 loads it.
+xdut inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vddm 0
++ vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb integ1
+cloadp outp 0 40f
+cloadn outn 0 40f
 
-* LOOP BREAK
-vinjp fbp outp dc 0 ac 0.5
-vinjn fbn outn dc 0 ac 0.5 180
-iinjp 0 outp dc 0 ac 0
-iinjn 0 outn dc 0 ac 0
-
-* INTEGRATING-PHASE NETWORK
-xcip fbp inn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcin fbn inp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcsp inp fix sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcsn inn fix sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
+* TEST CURRENTS
+* Differential currents into the virtual grounds (port 1) and into the outputs (port 2).
+igp 0 vgp dc 0 ac 0
+ign 0 vgn dc 0 ac 0
+iop 0 outp dc 0 ac 0
+ion 0 outn dc 0 ac 0
 
 * BENCH-ONLY DC POINT
-* The DC point is set here, outside the block, by 1 Tohm resistors beside Ci and Cs and by a servo on the CMFB node xdut.cmc.
-* Each resistor pair has the time constant of its capacitor pair, so the feedback factor stays flat down to DC, and vreturn puts the inputs at 0.45 V.
+* Ci1 and the sampling capacitors leave the virtual grounds with no DC path, so resistors
+* beside them set the DC point. Each pair has the time constant of its capacitors, so the
+* feedback factor stays flat down to DC, and vreturn puts the virtual grounds at 0.45 V.
+* They are 1 Gohm because the junction leakage of the switches at 85 C pulled the virtual
+* grounds to 0.1 V through 1 Tohm. The 1 Gohm load reads the gain about 0.6 dB low at ff_hot.
 vreturn return 0 0
-rdcp fbp inn 1e12
-rdcn fbn inp 1e12
-rdsp inp return 1e12
-rdsn inn return 1e12
-* The servo leaves cmc at vbn plus the output common-mode error, which is the charge that the preset and the ph1 refresh hold on the CMFB capacitors. It senses through a 1 s low-pass, so it is open at every analysis frequency.
+rdcp outp vgn 1e9
+rdcn outn vgp 1e9
+rdsp vgn return 1e9
+rdsn vgp return 1e9
+* The servo leaves the CMFB node at vbn plus the output common-mode error, the charge that the
+* preset and the phase 1 refresh hold on the CMFB capacitors. It senses through a 1 s low-pass,
+* so it is open at every analysis frequency. On the extracted netlist the node is xota_cmc.
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
 rlow ocm ocmlow 1
 clow ocmlow 0 1
 bservo servo 0 v=v(vbn)+v(ocmlow)-v(vcm)
-rservo servo xdut.cmc 1g
-rforce xdut.cmc force 1e15
+rservo servo xdut.xota.cmc 1g
+rforce xdut.xota.cmc force 1e15
 vforce force 0 dc 0 ac 0
 
 .control
 set num_threads=1
 
-* DIFFERENTIAL LOOP, VOLTAGE INJECTION
+* OPERATING POINT
 op
-let cmcop = v(xdut.cmc)
+let cmcop = v(xdut.xota.cmc)
 let iddop = i(vsense)
-ac dec 20 0.1 1g
-let vod = v(outp)-v(outn)
-let tv = -vod/(v(fbp)-v(fbn))
-let aol = vod/(v(inp)-v(inn))
 
-* DIFFERENTIAL LOOP, CURRENT INJECTION
-* Tv and Ti are combined as T = (Tv*Ti - 1)/(Tv + Ti + 2), which includes the loading at the break.
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 0.5
-alter @iinjn[acmag] = 0.5
-alter @iinjn[acphase] = 180
+* DIFFERENTIAL LOOP
+* Two current injections give the 2 x 2 impedance matrix of the virtual-ground and output ports.
+* Its non-reciprocal part is the OTA's transconductance g, and the loop gain is the return ratio
+* of g, T = -g z0_12, where z0 is the matrix with g removed. On the bare OTA with the loop
+* broken, this matched the voltage and current injection method within 0.01 dB and 0.01 deg.
+alter @igp[acmag] = 0.5
+alter @ign[acmag] = 0.5
+alter @ign[acphase] = 180
 ac dec 20 0.1 1g
-let ia = i(vinjp) - i(vinjn) + 1
-let ib = i(vinjn) - i(vinjp)
-let ti = ia/ib
-let tva = ac1.tv
-let t = (tva*ti - 1)/(tva + ti + 2)
+let z11 = v(vgp)-v(vgn)
+let z21 = v(outp)-v(outn)
+
+alter @igp[acmag] = 0
+alter @ign[acmag] = 0
+alter @iop[acmag] = 0.5
+alter @ion[acmag] = 0.5
+alter @ion[acphase] = 180
+ac dec 20 0.1 1g
+let z12 = v(vgp)-v(vgn)
+let z22 = v(outp)-v(outn)
+
+let det = ac1.z11*z22 - z12*ac1.z21
+let y11 = z22/det
+let y12 = -z12/det
+let y21 = -ac1.z21/det
+let y22 = ac1.z11/det
+let g = y12 - y21
+let t = g*y12/(y11*y22 - y12*y12)
 let mt = mag(t)
 let pt = 180/pi*cph(t)
 let fr = real(frequency)
@@ -96,15 +125,16 @@ while k lt n - 1
 end
 
 * COMMON-MODE LOOP, RETURN PATH
-* cm_pm_deg comes from the CM loop opened at the internal node xdut.cmc, so the extracted netlist must keep that node name.
-* H is v(cmc) over the output common mode with the loop closed and a CM current injected at the outputs, G is the output common mode with cmc forced to its operating point, and T = -G*H.
-alter @iinjn[acphase] = 0
+* H is the CMFB node over the output common mode with the loop closed and a common-mode current
+* injected at the outputs, G is the output common mode with the CMFB node forced to its
+* operating point, and T = -G*H.
+alter @ion[acphase] = 0
 ac dec 20 1k 1g
-let hcm = v(xdut.cmc)/(0.5*(v(outp)+v(outn)))
+let hcm = v(xdut.xota.cmc)/(0.5*(v(outp)+v(outn)))
 
 * COMMON-MODE LOOP, FORWARD PATH
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
+alter @iop[acmag] = 0
+alter @ion[acmag] = 0
 alter vforce dc = op1.cmcop
 alter @vforce[acmag] = 1
 alter rforce 1m
@@ -127,8 +157,10 @@ while k lt n - 1
 end
 
 * FIGURES
-* A loop that never crosses unity gain leaves its phase margin at 180 - 180 = 0, so a failed search reads as a failed margin.
-let gain_db = db(ac1.aol[0])
+* The DC gain is the output over the virtual grounds with the current fed into the virtual
+* grounds. A loop that never crosses unity gain leaves its margin at 0, so a failed search
+* reads as a failed margin.
+let gain_db = db(ac1.z21[0]/ac1.z11[0])
 let pm_deg = 180 + ac2.phugf - 180*(ac2.ugf eq 0)
 let cm_pm_deg = 180 + phcm - 180*(cmugf eq 0)
 let idd_ua = 1e6*op1.iddop
