@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop clean
+.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch clean
 
 all: seq seq-sim test
 
@@ -37,22 +37,27 @@ build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/seq.sv tests/seq_tb.sv
 
-# BENCH CLOCK
-benches/clock.inc: benches/clock_pwl.py
-	$(PYTHON3) benches/clock_pwl.py
-
 # TESTS
 test: venv seq seq-sim
 	$(PYTHON) -m pytest -q tests
 
 # TOP-LEVEL CONVERSION AT TYPICAL
 demo: venv seq
+	@echo "demo: the sine bench at tt, a 1.3 ms transistor-level run of a few CPU minutes"
 	signoff sim signoff/cadtrilevel.toml sine --corner tt
 	$(PYTHON) -m cadtrilevel.plot $(SINE_RUN)/bits.txt doc/sine_tt.png
 
 # SIGN-OFF
 signoff: venv seq
 	signoff run signoff/cadtrilevel.toml
+
+# SWEEPS OUTSIDE CI
+# Each prints a line per run and writes its table into doc/.
+crossings: venv seq
+	$(PYTHON) scripts/sweep.py crossings
+
+mismatch: venv seq
+	$(PYTHON) scripts/sweep.py mismatch
 
 # COEFFICIENTS
 ntf: venv

@@ -14,7 +14,7 @@ vlevel level 0 {dc_fs}
 .control
 set num_threads=1
 save v(dp) v(dn) v(ready) v(level) v(xdut.x1p) v(xdut.x1n)
-tran 20n 1.15m 0 50n
+tran 20n 1.15m 0 200n
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 meas tran x1_peak_v max v(xdut.x1p)
 shell python3 $ROOT/benches/cpu_time.py

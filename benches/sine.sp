@@ -15,7 +15,7 @@ vlevel level 0 {amplitude}
 .control
 set num_threads=1
 save v(dp) v(dn) v(ready) v(level)
-tran 20n 1.275m 0 50n
+tran 20n 1.275m 0 200n
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt

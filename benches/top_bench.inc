@@ -1,5 +1,7 @@
 * KLU and tolerances a little looser than the defaults cut the CPU time of a 100 us run at tt
-* by a quarter and gave the same codes as a run with the defaults and finer steps.
+* by a quarter and gave the same codes as a run with the defaults and finer steps. The decks that
+* convert for a millisecond allow steps of 200 ns, because the phases are still for most of each
+* half period.
 .option klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 * SUPPLIES AND REFERENCES
@@ -21,7 +23,8 @@ ibias vdda ibias pwl(0 0 {t_enable} 0 {t_enable+2n} 5u)
 ribias vdda ibias 10meg
 
 * CLOCK AND ENABLE
-.include clock.inc
+vclk clk_src 0 pulse(0 {vddd} {t_clock} 2n 2n {period/2-2n} {period})
+rclk clk_src clk 100
 venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd})
 renable enable_src enable 100
 
