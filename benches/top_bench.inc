@@ -23,7 +23,12 @@ ibias vdda ibias pwl(0 0 {t_enable} 0 {t_enable+2n} 5u)
 ribias vdda ibias 10meg
 
 * CLOCK AND ENABLE
-vclk clk_src 0 pulse(0 {vddd} {t_clock} 2n 2n {period/2-2n} {period})
+* CLK has 2 ns edges drawn as four pieces and a flat piece of 1 ns, which keeps the steps short
+* while the sequencer flops and the clock generator switch. With one straight ramp the first
+* cut's comparators set DP and DN together in 17 of 322 clocks of the sine run at tt.
+vclk clk_src 0 pwl(0 0 0.5n {0.25*vddd} 1n {0.5*vddd} 1.5n {0.75*vddd} 2n {vddd} 3n {vddd}
++ 1953.125n {vddd} 1953.625n {0.75*vddd} 1954.125n {0.5*vddd} 1954.625n {0.25*vddd}
++ 1955.125n 0 1956.125n 0 3906.25n 0) r=0 td={t_clock}
 rclk clk_src clk 100
 venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd})
 renable enable_src enable 100
