@@ -18,6 +18,8 @@ DC_SETTLE = 32
 SINE_START = 64
 SINE_SAMPLES = 256
 WINDOW = 256
+FULL_SCALE = 0.9
+SPLIT_FIRST = 5
 
 
 def codes_after_ready(path):
@@ -60,8 +62,38 @@ def run_wake(folder):
     print(f"settle_margin_us = {(ready - settled) * 1e6:.3f}")
 
 
+def run_split(folder):
+    path = os.path.join(folder, "split.txt")
+    time, values = read_wrdata(path)
+    if values.shape[1] != 5:
+        raise MeasureError(f"{path} needs x1p, x1n, DP, DN and the input level, found {values.shape[1]} vectors")
+    x1p, x1n, dp, dn, level = values.T
+    dc_fs = float(np.median(level))
+    vth = float(max(np.max(dp), np.max(dn))) / 2
+
+    # x1 is held in phase 1, so it is read just before phase 2 of each clock
+    clocks = np.arange(SPLIT_FIRST, int((time[-1] - CLOCK_FIRST_RISE) / PERIOD))
+    sample_times = CLOCK_FIRST_RISE + (clocks + 0.5) * PERIOD - 20e-9
+    x1 = np.interp(sample_times, time, x1p - x1n) / FULL_SCALE
+    codes = (np.interp(sample_times, time, dp) > vth).astype(int) - (np.interp(sample_times, time, dn) > vth)
+    steps, codes = np.diff(x1), codes[:-1]
+    zero = steps[codes == 0]
+    nonzero = steps[codes != 0]
+    if zero.size < 4 or nonzero.size < 4:
+        raise MeasureError(f"{path} holds too few clocks of each code")
+
+    # The loop holds x1 bounded, so the share of nonzero codes balances the mean steps.
+    share = zero.mean() / (zero.mean() - nonzero.mean())
+    mean = share * np.sign(dc_fs)
+    print(f"step_zero_fs = {zero.mean():.6f}")
+    print(f"step_code_fs = {nonzero.mean():.6f}")
+    print(f"step_spread_fs = {max(np.ptp(zero), np.ptp(nonzero)):.6f}")
+    print(f"mean_fs = {mean:.6f}")
+    print(f"error_pct_fs = {100 * (mean - dc_fs):.4f}")
+
+
 def main():
-    commands = {"dc": run_dc, "sine": run_sine, "wake": run_wake}
+    commands = {"dc": run_dc, "sine": run_sine, "split": run_split, "wake": run_wake}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: measure.py {{{','.join(commands)}}}")
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -34,7 +34,9 @@ The control sinks have half the length of the fixed ones, so their small gate ke
 
 Each output drives cmc through Cc (0.2 pF in ota1). A refresh capacitor Cr (0.1 pF) on each side is charged to vcm - vbn during ph2 and placed across Cc during ph1, so that the outputs carry no refresh load while the integrator integrates. In steady state Cc holds vcm - vbn, so the outputs settle where cmc is vbn plus the common-mode error of the outputs.
 
-During rst a transmission gate holds cmc at vbn. The integrator's reset switches hold the outputs at vcm at the same time, so Cc is preset to its operating charge and the loop starts settled. Every switch is an lvt transmission gate (1/0.15 NMOS and 1/0.35 PMOS in ota1, minimum width in ota2). ota2 uses a quarter of ota1's capacitors.
+In ota2 the refresh and the preset take their level from cmcref rather than vbn. A replica of the ota2 half-circuit (source, cascodes, a tail half of 11.2/10, fixed sink and control device) closes its control gate through the cascodes, so cmcref is the cmc level at which the sinks balance the sources. With vbn the ota2 outputs settled 11 mV above vcm at ss_cold and 12 mV below it at ff_hot, and the preset was wrong by the same amount. The replica draws 2.7 uA at tt. In ota1 the same replica only tracks at full scale (10.7 uA), so ota1 still uses vbn.
+
+During rst a transmission gate holds cmc at its reference level (vbn in ota1, cmcref in ota2). The integrator's reset switches hold the outputs at vcm at the same time, so Cc is preset to its operating charge and the loop starts settled. Every switch is an lvt transmission gate (1/0.15 NMOS and 1/0.35 PMOS in ota1, minimum width in ota2). ota2 uses a quarter of ota1's capacitors.
 
 ## Testbenches
 
@@ -59,7 +61,7 @@ Schematic, bench figures at each corner (signoff sim):
 | cm_pm_deg | 88.8 | 88.6 | 89.0 | 89.0 | 88.6 | 89.3 |
 | loop crossover (MHz) | 1.26 | 1.32 | 1.19 | 1.36 | 1.51 | 1.21 |
 | CM crossover (kHz) | 305 | 349 | 275 | 344 | 407 | 300 |
-| idd_ua, with bias | 28.4 | 27.6 | 28.9 | 12.5 | 12.2 | 12.7 |
+| idd_ua, with bias | 28.4 | 27.6 | 28.9 | 15.3 | 14.9 | 15.5 |
 
 Schematic, further figures at tt:
 
@@ -74,7 +76,7 @@ Schematic, further figures at tt:
 
 At ss_cold the ota1 tail has 0.56 V across it (0.15 V saturation voltage) with the inputs at 0.445 V. The offset figure comes from the DC point of the ota1 bench with the kit mismatch switched on, divided by the DC noise gain of the bench.
 
-In a clocked transient with the reset released at the start of ph1, the output common mode moves by at most 5 mV (ota1) and 1 mV (ota2) at tt. At ss_cold and ff_hot the step is up to 14 mV (ota1) and 23 mV (ota2). The final value differs from vcm by up to 13 mV, and the output common mode is within 10 mV of it from the release on, except for ota2 at ff_hot, which needs one clock (3.9 us).
+In a clocked transient with the reset released at the start of ph1, the output common mode moves by at most 5 mV (ota1) and 1 mV (ota2) at tt. At ss_cold and ff_hot the ota1 step is up to 14 mV and its final value differs from vcm by up to 9 mV. The ota2 output common mode stays within 5 mV of its final value from the release on at every corner, and that value is within 4 mV of vcm (top-level wake bench).
 
 ## Open points
 
