@@ -76,7 +76,7 @@ Schematic, further figures at tt:
 
 At ss_cold the ota1 tail has 0.56 V across it (0.15 V saturation voltage) with the inputs at 0.445 V. The offset figure comes from the DC point of the ota1 bench with the kit mismatch switched on, divided by the DC noise gain of the bench.
 
-In a clocked transient with the reset released at the start of ph1, the output common mode moves by at most 5 mV (ota1) and 1 mV (ota2) at tt. At ss_cold and ff_hot the ota1 step is up to 14 mV and its final value differs from vcm by up to 9 mV. The ota2 output common mode stays within 5 mV of its final value from the release on at every corner, and that value is within 4 mV of vcm (top-level wake bench).
+In a clocked transient with the reset released at the start of ph1, the output common mode moves by at most 5 mV (ota1) and 1 mV (ota2) at tt. At ss_cold and ff_hot the ota1 step is up to 14 mV and its final value differs from vcm by up to 9 mV. The ota2 output common mode stays within 6 mV of its final value from the release on at every corner, and that value is within 4 mV of vcm (top-level wake bench).
 
 ## Open points
 
