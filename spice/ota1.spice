@@ -54,11 +54,4 @@ xs1cnp crtopn ph1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.
 xspren cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsprep cmc rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOAD ESTIMATE
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwfoldp foldp vss 10f
-cwfoldn foldn vss 10f
-cwtail tail vss 10f
-cwcmc cmc vss 8f
 .ends
