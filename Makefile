@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop clean
+.PHONY: all venv seq seq-sim test demo signoff ntf loop layout clean
 
 all: seq seq-sim test
 
@@ -49,6 +49,11 @@ test: venv seq seq-sim
 demo: venv seq
 	signoff sim signoff/cadtrilevel.toml sine --corner tt
 	$(PYTHON) -m cadtrilevel.plot $(SINE_RUN)/bits.txt doc/sine_tt.png
+
+# LAYOUT
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/integ1_layout.py build/gds/integ1.gds
 
 # SIGN-OFF
 signoff: venv seq

@@ -149,7 +149,7 @@ def mim(c, x, side, top_net, bottom_net, y=1.5, bottom_at=None, top_at=None):
 
 
 def dummy(c, x, y, side, outward):
-    """A MIM unit with its plates shorted through a tab on the outward side (+x, -x or +y)."""
+    """A MIM unit with both plates on a tab toward outward (+x, -x or +y), where the ground bar runs."""
     plate = side + 0.28
     c.box("met3", x, y, x + plate, y + plate)
     c.box("capm", x + 0.14, y + 0.14, x + 0.14 + side, y + 0.14 + side)
@@ -157,14 +157,11 @@ def dummy(c, x, y, side, outward):
     c.cuts("via3", x + 0.7, y + 0.7, x + plate - 0.7, y + plate - 0.7, 0.2, 2.0)
     mid_x, mid_y = x + plate / 2, y + plate / 2
     if outward == "+y":
-        tab = (mid_x - 1.0, y + plate - 0.5, mid_x + 1.0, y + plate + 1.0)
-        cut = (mid_x - 0.6, y + plate + 0.3, mid_x + 0.6, y + plate + 0.8)
+        tab, cut = (mid_x - 1.0, y + plate - 0.5, mid_x + 1.0, y + plate + 2.0), (mid_x - 0.6, y + plate + 0.3, mid_x + 0.6, y + plate + 0.8)
     elif outward == "+x":
-        tab = (x + plate - 0.5, mid_y - 1.0, x + plate + 1.0, mid_y + 1.0)
-        cut = (x + plate + 0.3, mid_y - 0.6, x + plate + 0.8, mid_y + 0.6)
+        tab, cut = (x + plate - 0.5, mid_y - 1.0, x + plate + 2.0, mid_y + 1.0), (x + plate + 0.3, mid_y - 0.6, x + plate + 0.8, mid_y + 0.6)
     else:
-        tab = (x - 1.0, mid_y - 1.0, x + 0.5, mid_y + 1.0)
-        cut = (x - 0.8, mid_y - 0.6, x - 0.3, mid_y + 0.6)
+        tab, cut = (x - 2.0, mid_y - 1.0, x + 0.5, mid_y + 1.0), (x - 0.8, mid_y - 0.6, x - 0.3, mid_y + 0.6)
     c.box("met3", *tab)
     c.box("met4", *tab)
     c.cuts("via3", *cut, 0.2, 0.4)
@@ -223,8 +220,9 @@ TGATES = [
     ("vcm", "outp", "rst", "rstb"), ("vcm", "outn", "rst", "rstb"), ("vcm", "bdn", "sz", "szb"),
     ("vcm", "bsn", "ph2", "ph2b"), ("inn", "bsn", "ph1", "ph1b"),
 ]
-NSWITCHES = [("refn", "bdp", "sn"), ("refn", "tpp", "ph1e"), ("tpp", "vgn", "ph2e"), ("refn", "vgp", "rst"),
-             ("refn", "vgn", "rst"), ("tpn", "vgp", "ph2e"), ("refn", "tpn", "ph1e"), ("refn", "bdn", "sp")]
+# The four switches on the virtual grounds come last, so that only rst and ph2e reach under them.
+NSWITCHES = [("refn", "bdp", "sn"), ("refn", "bdn", "sp"), ("refn", "tpp", "ph1e"), ("refn", "tpn", "ph1e"),
+             ("refn", "vgp", "rst"), ("refn", "vgn", "rst"), ("tpp", "vgn", "ph2e"), ("tpn", "vgp", "ph2e")]
 PSWITCHES = [("refp", "bdp", "spb"), ("refp", "bdn", "snb")]
 
 # Common-centroid order of the 32 MIM units along the upper row; the lower row is its reverse, so every
@@ -233,14 +231,15 @@ UPPER_UNITS = ["ip", "sp", "dp", "ip", "ip", "dp", "sp", "ip", "in", "sn", "dn",
 UNIT_NETS = {"sp": ("tpp", "bsp"), "dp": ("tpp", "bdp"), "ip": ("vgn", "outp"),
              "sn": ("tpn", "bsn"), "dn": ("tpn", "bdn"), "in": ("vgp", "outn")}
 
-# Channel tracks from top to bottom: PMOS gate clocks near the PMOS row, NMOS gate clocks near the NMOS
-# row, and the virtual grounds in the middle between supplies and quiet nets.
+# Channel tracks from top to bottom. PMOS gate clocks lie next to the PMOS row and NMOS gate clocks next
+# to the NMOS row, so their stubs cross few tracks. The virtual grounds sit in the middle, each between
+# its own top plate net and the output that its Ci1 ties to, so the two sides see the same neighbours.
 TRACKS = ["snb", "spb", "szb", "rstb", "ph2b", "ph1b",
           "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "crtopp", "crtopn", "crbotp", "crbotn",
-          "refp", "inp", "inn", "vcm", "bsp", "bsn", "bdp", "bdn", "tpp", "tpn",
-          "vgp", "vgn",
-          "outp", "outn", "foldp", "foldn", "cmc", "vbnc", "vbn", "refn", "vss",
-          "ph1", "ph2", "ph1e", "ph2e", "rst", "sz", "sp", "sn"]
+          "refp", "inp", "inn", "vcm", "bsp", "bsn", "bdp", "bdn", "cmc",
+          "outp", "vgn", "tpp", "tpn", "vgp", "outn",
+          "vbn", "foldp", "foldn", "vbnc", "refn", "vss",
+          "sz", "sp", "sn", "ph1", "ph2", "ph1e", "rst", "ph2e"]
 PORTS = ("inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vdda vss "
          "vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb").split()
 
@@ -296,20 +295,22 @@ def draw(path):
     for top_net, bottom_net, side in [("cmc", "outp", 10), ("cmc", "outn", 10),
                                       ("crtopp", "crbotp", 7.07), ("crtopn", "crbotn", 7.07)]:
         lower.place(*mim(lower.canvas, lower.x, side, top_net, bottom_net), gap=2.0)
-    for a, b, g, gb in TGATES[:4]:
+    for a, g, gb, b in CMFB_SWITCHES:
+        lower.device(single("n", 1, 0.15, a, g, b, True))
+    for a, b, g, gb in TGATES:
         lower.device(single("n", 4, 0.15, a, g, b, True))
     for a, b, g in NSWITCHES:
         lower.device(single("n", 4, 0.15, a, g, b, False))
-    for a, b, g, gb in TGATES[4:]:
-        lower.device(single("n", 4, 0.15, a, g, b, True))
-    for a, g, gb, b in CMFB_SWITCHES:
-        lower.device(single("n", 1, 0.15, a, g, b, True))
+    lower.x += 2.0
     for spec in [*CASCODE_N, CONTROL, SINKS]:
         lower.device(spec)
 
     # MIM ARRAY
+    # Dummy units ring the 32 working ones. Their plates are tied to a met3 bar that runs round the
+    # array and down to the vss track, since a node held only by capacitors has no operating point.
     start = max(upper.x, lower.x) + 4.0
     plate = UNIT + 0.28
+    end = start + 17 * UNIT_PITCH + plate
     caps_up = Row(Canvas(cell, layout, height + 1.0), start)
     caps_down = Row(Canvas(cell, layout, -1.0, flip=True), start)
     for column in range(-1, 17):
@@ -324,6 +325,12 @@ def draw(path):
         caps_up.terminals += mim(caps_up.canvas, x, UNIT, top_net, bottom_net, 2.0, 3.0, 6.0)[1]
         top_net, bottom_net = UNIT_NETS[UPPER_UNITS[15 - column]]
         caps_down.terminals += mim(caps_down.canvas, x, UNIT, top_net, bottom_net, 2.0, 10.0, 13.0)[1]
+    bar = 2.0 + UNIT_PITCH + plate + 1.5
+    for row in (caps_up, caps_down):
+        row.canvas.box("met3", start - 2.5, bar, end + 2.5, bar + 1.0)
+        row.canvas.box("met3", start - 2.5, 0.0, start - 1.5, bar + 1.0)
+        row.canvas.box("met3", end + 1.5, 2.0, end + 2.5, bar + 1.0)
+        row.terminals.append(("vss", start - 2.0, "met3"))
 
     # STUBS AND TRACKS
     c = Canvas(cell, layout)
@@ -359,5 +366,30 @@ def draw(path):
     layout.write(path)
 
 
+def picture(gds, png, width=800):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    colours = {"nwell": "#c8c8c8", "diff": "#2e9e44", "poly": "#d6342c", "li": "#8e6bb5",
+               "met1": "#3366cc", "met2": "#e68a00", "met3": "#22aaaa", "capm": "#b0306a", "met4": "#7a7a20"}
+    for name, colour in colours.items():
+        layer, datatype = LAYERS[name]
+        properties = lay.LayerProperties()
+        properties.source = f"{layer}/{datatype}"
+        properties.fill_color = properties.frame_color = int(colour[1:], 16)
+        properties.dither_pattern = 0 if name in ("nwell", "diff", "met3") else 5
+        view.insert_layer(view.end_layers(), properties)
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    height = int(width * box.height() / box.width()) + 1
+    view.resize(width, height)
+    view.zoom_box(box)
+    view.save_image(png, width, height)
+
+
 if __name__ == "__main__":
     draw(sys.argv[1])
+    if len(sys.argv) > 2:
+        picture(sys.argv[1], sys.argv[2])
