@@ -232,13 +232,14 @@ UNIT_NETS = {"sp": ("tpp", "bsp"), "dp": ("tpp", "bdp"), "ip": ("vgn", "outp"),
              "sn": ("tpn", "bsn"), "dn": ("tpn", "bdn"), "in": ("vgp", "outn")}
 
 # Channel tracks from top to bottom. PMOS gate clocks lie next to the PMOS row and NMOS gate clocks next
-# to the NMOS row, so their stubs cross few tracks. The virtual grounds sit in the middle, each between
-# its own top plate net and the output that its Ci1 ties to, so the two sides see the same neighbours.
+# to the NMOS row, so their stubs cross few tracks. The virtual grounds and top plates sit in the middle
+# with vss between the two sides and DC references outside them. An output track next to them would
+# add to Ci1 and move k1.
 TRACKS = ["snb", "spb", "szb", "rstb", "ph2b", "ph1b",
           "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "crtopp", "crtopn", "crbotp", "crbotn",
-          "refp", "inp", "inn", "vcm", "bsp", "bsn", "bdp", "bdn", "cmc",
-          "outp", "vgn", "tpp", "tpn", "vgp", "outn",
-          "vbn", "foldp", "foldn", "vbnc", "refn", "vss",
+          "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "cmc", "outp", "outn",
+          "vcm", "tpp", "vgn", "vss", "vgp", "tpn", "vbn",
+          "foldp", "foldn", "vbnc", "refn",
           "sz", "sp", "sn", "ph1", "ph2", "ph1e", "rst", "ph2e"]
 PORTS = ("inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vdda vss "
          "vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb").split()
