@@ -372,6 +372,7 @@ def picture(gds, png, width=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     colours = {"nwell": "#c8c8c8", "diff": "#2e9e44", "poly": "#d6342c", "li": "#8e6bb5",
                "met1": "#3366cc", "met2": "#e68a00", "met3": "#22aaaa", "capm": "#b0306a", "met4": "#7a7a20"}
