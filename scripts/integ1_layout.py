@@ -56,7 +56,7 @@ class Canvas:
 # Each device is drawn in its row's frame, channel edge at y = 0, and returns its footprint width and
 # its terminals as (net, x, layer): met1 stripes end at y = 0, MIM plates leave in met3 and met4.
 
-def stripe(c, x, y1, y2, tap=False):
+def stripe(c, x, y1, y2):
     """Contacted stripe of width SD at x: licon, li, mcon and a met1 run down to the channel edge."""
     c.cuts("licon", x + 0.215, y1 + 0.06, x + 0.385, y2 - 0.06, 0.17, 0.34)
     c.box("li", x + 0.175, y1 - 0.04, x + 0.425, y2 + 0.04)
@@ -122,7 +122,7 @@ def mos(c, x, kind, w, l, stripes, gates, lvt=False, body="vss"):
 
     # BODY TIES
     # Wide devices get a tap on both sides, so that no diffusion lies more than 15 um from one.
-    c.box(("psdm" if kind == "n" else "nsdm"), x, DIFF_Y - 0.935, end, DIFF_Y - 0.125)
+    c.box("psdm" if kind == "n" else "nsdm", x, DIFF_Y - 0.935, end, DIFF_Y - 0.125)
     body_strip(c, left, right, DIFF_Y - 0.81, kind, body_x)
     reach = DIFF_Y - 0.45
     if w > 12:
@@ -249,7 +249,7 @@ PORTS = ("inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vdda vss 
 
 class Row:
     def __init__(self, canvas, x=0.0):
-        self.canvas, self.x, self.terminals, self.groups = canvas, x, [], []
+        self.canvas, self.x, self.terminals = canvas, x, []
 
     def place(self, width, terminals, gap=0.0):
         for net, x, layer in terminals:
