@@ -31,15 +31,18 @@ def snap(value):
 class Canvas:
     """Shapes in um, drawn about a row's channel edge; flip mirrors local y for the row below the channel."""
 
-    def __init__(self, cell, layout, base=0.0, flip=False):
-        self.cell, self.layout, self.base, self.flip = cell, layout, base, flip
+    def __init__(self, cell, layout, base=0.0, flip=False, mirror=None):
+        self.cell, self.layout, self.base, self.flip, self.mirror = cell, layout, base, flip, mirror
 
     def y(self, local):
         return self.base - local if self.flip else self.base + local
 
+    def x(self, local):
+        return local if self.mirror is None else self.mirror - local
+
     def box(self, layer, x1, y1, x2, y2):
         ya, yb = sorted((self.y(y1), self.y(y2)))
-        xa, xb = sorted((x1, x2))
+        xa, xb = sorted((self.x(x1), self.x(x2)))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(grid(xa), grid(ya), grid(xb), grid(yb)))
 
     def cuts(self, layer, x1, y1, x2, y2, size, pitch):
@@ -220,7 +223,8 @@ TGATES = [
     ("vcm", "outp", "rst", "rstb"), ("vcm", "outn", "rst", "rstb"), ("vcm", "bdn", "sz", "szb"),
     ("vcm", "bsn", "ph2", "ph2b"), ("inn", "bsn", "ph1", "ph1b"),
 ]
-# The four switches on the virtual grounds come last, so that only rst and ph2e reach under them.
+# The switches on the top plates and virtual grounds sit at the end of the NMOS row next to the MIM
+# array, which keeps those nets short, and only ph1e, rst and ph2e reach under them.
 NSWITCHES = [("refn", "bdp", "sn"), ("refn", "bdn", "sp"), ("refn", "tpp", "ph1e"), ("refn", "tpn", "ph1e"),
              ("refn", "vgp", "rst"), ("refn", "vgn", "rst"), ("tpp", "vgn", "ph2e"), ("tpn", "vgp", "ph2e")]
 PSWITCHES = [("refp", "bdp", "spb"), ("refp", "bdn", "snb")]
@@ -259,17 +263,23 @@ class Row:
             self.terminals.append((net, x, layer))
         self.x += width + gap
 
-    def device(self, spec, body=None):
+    def device(self, spec, body=None, mirror=False):
         kind, w, l, stripes, gates, lvt = spec
         body = body or ("vss" if kind == "n" else "vdda")
-        width, terminals, top = mos(self.canvas, self.x, kind, w, l, stripes, gates, lvt, body)
-        self.place(width, terminals)
+        canvas = self.canvas
+        if mirror:
+            # Drawn from the right-hand end so that the gate stubs come out on the right.
+            fingers = len(gates)
+            width = 1.35 + LANE * len(set(gates)) + fingers * l + (fingers + 1) * SD
+            canvas = Canvas(canvas.cell, canvas.layout, canvas.base, canvas.flip, 2 * self.x + width)
+        width, terminals, top = mos(canvas, self.x, kind, w, l, stripes, gates, lvt, body)
+        self.place(width, [(net, canvas.x(x), layer) for net, x, layer in terminals])
         return top
 
 
-def pmos_group(row, devices, well_net):
+def pmos_group(row, devices, well_net, mirror=False):
     start = row.x
-    top = max(row.device(spec, well_net) for spec in devices)
+    top = max(row.device(spec, well_net, mirror) for spec in devices)
     row.canvas.box("nwell", start - 0.2, DIFF_Y - 1.2, row.x + 0.2, top + 0.4)
     row.x += 2.0
 
@@ -289,7 +299,7 @@ def draw(path):
     switches += [double("p", 4, 0.35, a, gb, b, True) for a, b, g, gb in TGATES[4:]]
     switches += [single("p", 1, 0.35, a, gb, b, True) for a, g, gb, b in CMFB_SWITCHES]
     pmos_group(upper, switches, "vdda")
-    pmos_group(upper, [pair_device()], "tail")
+    pmos_group(upper, [pair_device()], "tail", mirror=True)
 
     # LOWER ROW, NMOS AND CMFB CAPACITORS
     lower = Row(Canvas(cell, layout, -1.0, flip=True))
@@ -300,11 +310,14 @@ def draw(path):
         lower.device(single("n", 1, 0.15, a, g, b, True))
     for a, b, g, gb in TGATES:
         lower.device(single("n", 4, 0.15, a, g, b, True))
-    for a, b, g in NSWITCHES:
+    for a, b, g in NSWITCHES[:2]:
         lower.device(single("n", 4, 0.15, a, g, b, False))
     lower.x += 2.0
     for spec in [*CASCODE_N, CONTROL, SINKS]:
         lower.device(spec)
+    lower.x += 2.0
+    for a, b, g in NSWITCHES[2:]:
+        lower.device(single("n", 4, 0.15, a, g, b, False))
 
     # MIM ARRAY
     # Dummy units ring the 32 working ones. Their plates are tied to a met3 bar that runs round the

@@ -10,13 +10,13 @@ A single horizontal routing channel, 28.8 um high, runs the full width of the ce
 
 | region | contents, left to right |
 |---|---|
-| PMOS row, above the channel | folding sources, PMOS cascodes and tail (n-well on vdda); CMFB and integ1 switch PMOS (n-well on vdda); input pair (own n-well on tail) |
-| NMOS row, below the channel | CMFB capacitors Cc and Cr; CMFB switch NMOS; transmission-gate NMOS; NMOS switches, the four on the virtual grounds last; NMOS cascodes, control sinks, folding sinks |
+| PMOS row, above the channel | folding sources, PMOS cascodes and tail (n-well on vdda); CMFB and integ1 switch PMOS (n-well on vdda); input pair (own n-well on tail), drawn mirrored so that its gate stubs face the MIM array |
+| NMOS row, below the channel | CMFB capacitors Cc and Cr; CMFB switch NMOS; transmission-gate NMOS; DAC NMOS switches; NMOS cascodes, control sinks, folding sinks; the six switches on the top plates and virtual grounds, next to the MIM array |
 | MIM array | 32 working units in two rows of 16, one row on each side of the channel, ringed by 40 dummy units |
 
 Stubs leave the PMOS row in met1, the NMOS row in met3 (through a via stack at the row edge), and the MIM units in met3 from the bottom plate and met4 from the top plate. The two rows of the array use different stub positions within a unit, so stubs from opposite sides never meet.
 
-The tracks are ordered so that the PMOS gate clocks (ph1b, ph2b, rstb, szb, spb, snb) lie next to the PMOS row and the NMOS gate clocks next to the NMOS row. No clock track reaches the input pair or the MIM array. The top plates and virtual grounds sit in the middle as vcm, tpp, vgn, vss, vgp, tpn, vbn, so the two sides see mirrored neighbours. An output track beside a virtual ground would add to Ci1 alone and move k1, so no output track lies next to one.
+The tracks are ordered so that the PMOS gate clocks (ph1b, ph2b, rstb, szb, spb, snb) lie next to the PMOS row and the NMOS gate clocks next to the NMOS row. No clock track reaches the input pair or the MIM array. The tracks of vgp, vgn, tpp and tpn start at the end of the NMOS row and are 297 to 315 um long, most of it under the MIM array. The top plates and virtual grounds sit in the middle as vcm, tpp, vgn, vss, vgp, tpn, vbn, so the two sides see mirrored neighbours. An output track beside a virtual ground would add to Ci1 alone and move k1, so no output track lies next to one.
 
 Every MOS has a tap strip along its channel side, and devices wider than 12 um have a second one beyond the gate rails, so no diffusion lies more than 15 um from a tap.
 
@@ -34,20 +34,20 @@ The unit is a 15.81 um square cap_mim_m3_1, 0.51 pF with the kit's area and peri
 
 ## Extracted parasitics
 
-`signoff run signoff/integ1.toml` gives integ1.wiring_fF = 3134 fF (extracted), the sum of all wiring capacitance in the cell. The split by net below comes from build/extracted/integ1.spice, written by `signoff extract signoff/integ1.toml integ1` from the same layout.
+`signoff run signoff/integ1.toml` gives integ1.wiring_fF = 3088 fF (extracted), the sum of all wiring capacitance in the cell. The split by net below comes from build/extracted/integ1.spice, written by `signoff extract signoff/integ1.toml integ1` from the same layout.
 
 | extracted wiring capacitance (fF) | p side | n side |
 |---|---|---|
-| virtual ground to output, beside Ci1 | 170.4 | 170.2 |
+| virtual ground to output, beside Ci1 | 170.3 | 170.1 |
 | top plate to Cs1 bottom plate | 85.2 | 85.1 |
 | top plate to Cd1 bottom plate | 85.2 | 85.1 |
-| virtual ground to its own top plate | 43.1 | 42.5 |
-| virtual ground to vss | 50.7 | 48.7 |
-| virtual ground, total | 377.6 | 371.8 |
-| output, total | 359.4 | 355.2 |
-| top plate, total | 272.0 | 268.7 |
+| virtual ground to its own top plate | 30.9 | 30.4 |
+| virtual ground to vss | 37.3 | 34.7 |
+| virtual ground, total | 350.2 | 344.0 |
+| output, total | 359.3 | 353.9 |
+| top plate, total | 248.4 | 243.6 |
 
-The plate-to-plate figures are 21.3 fF per unit in every group, so they scale with the unit count and leave k1 at 0.5. The wiring between the virtual grounds and all clock lines together is 0.40 fF (vgn) and 0.28 fF (vgp), nearly all of it to rst and ph2e, the gates of the four switches on the virtual grounds. The two virtual grounds differ by 5.8 fF in total. The largest part is to tail (49.6 against 43.4 fF), where the vgn gate rail of the input pair is the outer one.
+The plate-to-plate figures are 21.3 fF per unit in every group, so they scale with the unit count and leave k1 at 0.5. The wiring between the virtual grounds and all clock lines together is 0.39 fF (vgn) and 0.28 fF (vgp), nearly all of it to rst and ph2e, the gates of the four switches on the virtual grounds. The two virtual grounds differ by 6.2 fF in total. The largest part is to tail (49.6 against 43.3 fF), where the vgn gate rail of the input pair is the outer one. Moving the far tap strip of the pair 0.8 um further out changed this by less than 0.5 fF.
 
 ## Results
 
@@ -55,9 +55,9 @@ The ota1 row, `signoff run signoff/integ1.toml` (extracted), against the same be
 
 | corner | gain_db, extracted | gain_db, schematic | pm_deg, extracted | cpu_s, extracted |
 |---|---|---|---|---|
-| tt | 74.17 | 75.04 | 86.3 | 1.25 |
-| ss_cold | 73.42 | 74.46 | 90.9 | 1.38 |
-| ff_hot | 71.85 | 72.30 | 84.9 | 1.87 |
+| tt | 74.17 | 75.04 | 86.2 | 0.95 |
+| ss_cold | 73.42 | 74.46 | 90.8 | 0.99 |
+| ff_hot | 71.85 | 72.30 | 84.9 | 1.13 |
 
 The extracted gain is 0.5 to 1.0 dB lower. The schematic with every device split into the fingers that are drawn gives the same 74.17 dB and 28.74 uA at tt (a one-off schematic run), so the difference comes from the narrower fingers and not from the wiring.
 
