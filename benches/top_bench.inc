@@ -4,6 +4,9 @@
 * half period.
 .option klu reltol=2e-3 vntol=1e-5 abstol=1e-10
 
+* TOP LEVEL
+.include $ROOT/spice/cadtrilevel.spice
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
