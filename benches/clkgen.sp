@@ -6,7 +6,7 @@ vclk clk_src 0 pulse(0 {vddd} 0.2u 2n 2n 1.951u 3.90625u)
 rclk clk_src clk 100
 vrun run 0 pwl(0 0 1u 0 1.002u {vddd})
 
-xdut clk run ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b ph2e ph2eb cclk vddd 0 clkgen
+xdut clk run ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cclk vddd 0 clkgen
 
 * SWITCH LOADS
 cph1 ph1 0 0.5p
@@ -15,8 +15,6 @@ cph2 ph2 0 0.5p
 cph2b ph2b 0 0.5p
 cph1e ph1e 0 0.3p
 cph1eb ph1eb 0 0.3p
-cph1s ph1s 0 0.2p
-cph1sb ph1sb 0 0.2p
 cph2e ph2e 0 0.3p
 cph2eb ph2eb 0 0.3p
 ccclk cclk 0 0.1p
@@ -25,16 +23,15 @@ ccclk cclk 0 0.1p
 
 .control
 set num_threads=1
-save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ph1s) v(ph1sb) v(cclk)
+save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
 tran 0.05n 10.5u 0 2n
-linearize v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(ph1s) v(ph1sb) v(cclk)
+linearize v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
 
 * EVERY OUTPUT OFF
 * Counting the samples in which every output of both phases is off gives the gap
 * directly, whichever output is the last to fall and the first to rise.
 let step = 0.05n
 let off1 = (v(ph1) lt half) * (v(ph1e) lt half) * (v(ph1b) gt half) * (v(ph1eb) gt half)
-let off1 = off1 * (v(ph1s) lt half) * (v(ph1sb) gt half)
 let off2 = (v(ph2) lt half) * (v(ph2e) lt half) * (v(ph2b) gt half) * (v(ph2eb) gt half)
 let bothoff = off1 * off2
 let early1 = (v(ph1e) lt half) * (v(ph1) gt half)
@@ -60,18 +57,6 @@ if early_fall lt early_rise
 end
 print gap_ns
 print early_ns
-
-* COMPARATOR WINDOW
-* The window follows the phase 1 that falls near 9.96 us. The guard runs from the end of the
-* window to the end of the summing phase.
-let cclk_high = v(cclk) gt half
-let hold_a = floor(9.9u / step)
-let hold_b = floor(10.45u / step)
-let window_ns = mean(cclk_high[hold_a, hold_b]) * (hold_b - hold_a + 1) * step * 1e9
-meas tran guard trig v(cclk) val=$&half fall=1 td=9.9u targ v(ph1s) val=$&half fall=1 td=9.9u
-let guard_ns = guard * 1e9
-print window_ns
-print guard_ns
 
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt

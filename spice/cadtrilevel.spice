@@ -3,7 +3,7 @@
 * SEQUENCER AND CLOCKS
 xseq clk enable run rst ready vddd vss seq
 xrst rst rsta rstb vddd vss rstdrv
-xclk clk run ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b ph2e ph2eb cclk vddd vss clkgen
+xclk clk run ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cclk vddd vss clkgen
 
 * BIAS
 xbias ibias enable vdda vss vbp vbpc vbnc vbn bias
@@ -16,9 +16,8 @@ xint2 x1p x1n x2p x2n vg2p vg2n refn vcm vdda vss
 
 * TRI-LEVEL QUANTIZER
 * The second summing array takes its inputs swapped, so its comparator asserts dn for y < -1/2.
-* Both arrays sample on ph1s, which holds their bottom plates until the comparator window closes.
-xsum1 inp inn x1p x1n x2p x2n refp refn vcm sum1p sum1n ph1s ph1sb ph2 ph2b vdda vss ffsum
-xsum2 inn inp x1n x1p x2n x2p refp refn vcm sum2p sum2n ph1s ph1sb ph2 ph2b vdda vss ffsum
+xsum1 inp inn x1p x1n x2p x2n refp refn vcm sum1p sum1n ph1 ph1b ph2 ph2b vdda vss ffsum
+xsum2 inn inp x1n x1p x2n x2p refp refn vcm sum2p sum2n ph1 ph1b ph2 ph2b vdda vss ffsum
 xcmp1 sum1p sum1n cclk rsta dp vdda vss comp
 xcmp2 sum2p sum2n cclk rsta dn vdda vss comp
 

@@ -42,10 +42,10 @@ xslave_fb q slavef vddd vss clkgen_inv wn=0.42 wp=0.42 nlen=0.5 plen=1
 xslave_hold slavef slave ckb ck vddd vss clkgen_pass
 .ends
 
-* Slow inverter pair for the gap, early-to-late and window delays.
-.subckt clkgen_delay a y vddd vss cap=20 nlen=2 plen=1
-xinv1 a m1 vddd vss clkgen_inv wn=0.42 wp=0.42 nlen={nlen} plen={plen}
-xinv2 m1 y vddd vss clkgen_inv wn=0.42 wp=0.42 nlen={nlen} plen={plen}
+* Slow inverter pair for the gap and early-to-late delays.
+.subckt clkgen_delay a y vddd vss cap=20
+xinv1 a m1 vddd vss clkgen_inv wn=0.42 wp=0.42 nlen=2 plen=1
+xinv2 m1 y vddd vss clkgen_inv wn=0.42 wp=0.42 nlen=2 plen=1
 xcap1 m1 vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(cap/2)} l={sqrt(cap/2)}
 .ends
 
@@ -59,7 +59,7 @@ xdrive matched out vddd vss clkgen_inv wn={wn} wp={wp}
 xdriveb req outb vddd vss clkgen_inv wn={wn} wp={wp}
 .ends
 
-.subckt clkgen clk run ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b ph2e ph2eb cclk vddd vss
+.subckt clkgen clk run ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cclk vddd vss
 
 * CLOCK INPUT
 xclk_inv clk clkb vddd vss clkgen_inv wn=0.84 wp=2
@@ -84,8 +84,11 @@ xen2_gate_inv en2gb en2g vddd vss clkgen_inv
 * PHASE 1 REQUEST
 xreq1 clki en1g ok1 req1b vddd vss clkgen_nand3
 xreq1_inv req1b early1 vddd vss clkgen_inv wn=0.84 wp=2
-xlate1_delay early1 early1d vddd vss clkgen_delay cap=20
+* The late phase 1 is held twice as long as the comparator window below, so the summing
+* inputs stay still until the comparators are back in reset.
+xlate1_delay early1 early1d vddd vss clkgen_delay cap=40
 xlate1 early1 early1d late1b vddd vss clkgen_nor2
+xwindow_delay early1 early1w vddd vss clkgen_delay cap=20
 xearly1 early1 early1b vddd vss clkgen_inv wn=0.84 wp=2
 
 * PHASE 2 REQUEST
@@ -96,42 +99,31 @@ xlate2 early2 early2d late2b vddd vss clkgen_nor2
 xearly2 early2 early2b vddd vss clkgen_inv wn=0.84 wp=2
 
 * NON-OVERLAP FEEDBACK
-* Sensed at the loaded last outputs, so the gap includes their own fall time. Phase 1 ends
-* with the summing phase ph1s.
-xsense1 ph1s ph1_low vddd vss clkgen_inv
-xgap1a ph1_low gap1 vddd vss clkgen_delay cap=120
-xgap1b gap1 ok2 vddd vss clkgen_delay cap=120
+* Sensed at the loaded late outputs, so the gap includes their own fall time.
+xsense1 ph1 ph1_low vddd vss clkgen_inv
+xgap1a ph1_low gap1 vddd vss clkgen_delay cap=100
+xgap1b gap1 ok2 vddd vss clkgen_delay cap=100
 xsense2 ph2 ph2_low vddd vss clkgen_inv
 xgap2a ph2_low gap2 vddd vss clkgen_delay cap=100
 xgap2b gap2 ok1 vddd vss clkgen_delay cap=100
 
 * COMPARATOR CLOCK
-* cclk opens when the late phase 1 has fallen and closes after the two long-channel delay
-* pairs (hold), some tens of ns later. The summing bottom plates stay driven through the
-* window on ph1s, so the comparators decide on a held, low-impedance sum. en2d holds cclk off
-* on the first clock after run rises. The start of phase 1 enters the last gate itself and
-* forces cclk low at once.
-xsense_hold ph1 ph1_idle vddd vss clkgen_inv
-xhold_a ph1_idle hold_a vddd vss clkgen_delay cap=100 nlen=8 plen=4
-xhold_b hold_a hold vddd vss clkgen_delay cap=100 nlen=8 plen=4
-xhold_inv hold holdb vddd vss clkgen_inv
-xcclk_gate holdb en2g en2d cclk_allowb vddd vss clkgen_nand3
-xcclk_window ph1 cclk_allowb cclk_window vddd vss clkgen_nor2
+* cclk is high for a few ns after the early phase 1 falls, and falls again before the late
+* phase 1 opens the summing bottom plates, so the comparators decide and are back in reset
+* before the summing inputs move. A comparator still in evaluation or in its reset edge when
+* the inputs moved was flipped after its decision and could set DP and DN together.
+* en2d holds cclk off on the first clock after run rises until ph1e is high, so no
+* runt pulse is made when the comparators start. early1 enters the last gate itself, so the
+* start of phase 1 forces cclk low at once. Taken through an inverter and a second gate, it
+* lost that race and made a runt evaluation that flipped both code latches.
+xcclk_gate early1w en2g en2d cclk_allowb vddd vss clkgen_nand3
+xcclk_window early1 cclk_allowb cclk_window vddd vss clkgen_nor2
 xcclk_buffer cclk_window cclkb vddd vss clkgen_inv wn=0.42 wp=1
 xcclk_drive cclkb cclk vddd vss clkgen_inv wn=1 wp=2
-
-* SUMMING SAMPLE PHASE
-* ph1s rises with the late phase 1 and falls a guard delay after cclk has closed, so the
-* comparators are back in reset before the summing bottom plates open. Phase 2 waits for it
-* through the non-overlap feedback, so the integrator outputs stay still until then.
-xguard hold hold_late vddd vss clkgen_delay cap=40
-xreq1s late1b hold_late vddd sample1 vddd vss clkgen_nand3
-xreq1s_inv sample1 req1sb vddd vss clkgen_inv
 
 * OUTPUT DRIVERS
 xph1 late1b ph1 ph1b vddd vss clkgen_out wn=3 wp=6
 xph1e early1b ph1e ph1eb vddd vss clkgen_out wn=2 wp=4
-xph1s req1sb ph1s ph1sb vddd vss clkgen_out wn=2 wp=4
 xph2 late2b ph2 ph2b vddd vss clkgen_out wn=3 wp=6
 xph2e early2b ph2e ph2eb vddd vss clkgen_out wn=2 wp=4
 
@@ -142,8 +134,6 @@ cw_ph2 ph2 vss 20f
 cw_ph2b ph2b vss 20f
 cw_ph1e ph1e vss 15f
 cw_ph1eb ph1eb vss 15f
-cw_ph1s ph1s vss 15f
-cw_ph1sb ph1sb vss 15f
 cw_ph2e ph2e vss 15f
 cw_ph2eb ph2eb vss 15f
 cw_cclk cclk vss 10f
