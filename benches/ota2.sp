@@ -45,11 +45,11 @@ rdcp fbp inn 1e12
 rdcn fbn inp 1e12
 rdsp inp return 2e12
 rdsn inn return 2e12
-* The servo leaves cmc at vbn plus the output common-mode error, which is the charge that the preset and the ph1 refresh hold on the CMFB capacitors. It senses through a 1 s low-pass, so it is open at every analysis frequency.
+* The servo leaves cmc at the replica reference cmcref plus the output common-mode error, which is the charge that the preset and the ph1 refresh hold on the CMFB capacitors. It senses through a 1 s low-pass, so it is open at every analysis frequency.
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
 rlow ocm ocmlow 1
 clow ocmlow 0 1
-bservo servo 0 v=v(vbn)+v(ocmlow)-v(vcm)
+bservo servo 0 v=v(xdut.cmcref)+v(ocmlow)-v(vcm)
 rservo servo xdut.cmc 1g
 rforce xdut.cmc force 1e15
 vforce force 0 dc 0 ac 0

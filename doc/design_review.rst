@@ -103,3 +103,64 @@ yet, the case stands in ``signoff/pending`` under its own key.
        working charge.
      - ``wake`` bench prints ``settle_margin_us`` (READY minus settled) with ENABLE just before
        and just after the first synchroniser edge, row ``wake_settled`` (0 at least).
+   * - 12
+     - Quantizer window. The summing arrays are reset at the start of phase 2, so each comparator
+       must decide and its latch flip within 2.2 ns at ff_hot, 3.5 ns at tt and 7.9 ns at ss_cold.
+       At ss_cold with -0.5 FS the latch kept a stale code and DP and DN were both high in 2 of
+       289 clocks. A delta-sigma loop puts the comparator input near its threshold every few
+       clocks, so a late decision is routine.
+     - blocks dc_mean at ss_cold
+     - Not fixed. Resetting the summing arrays on a late phase 2 left both plates floating and
+       put -39 mV of threshold shift on the comparator. Holding the summing inputs on a new phase
+       past a 100 ns window gave 15 of 289 clocks both high at ss_cold, with the window crossed
+       in one simulator step. The next attempt opens the window on the early phase 1 edge and
+       holds the late phase 1 past it.
+     - dc bench at ss_cold -0.5 FS and a comp bench row for the window minus the decision time
+       at 0.1 mV, both pending.
+   * - 13
+     - The comp_decision row allows 5 ns while the window at ff_hot is 2.2 ns, so it can pass on
+       a comparator that loses its decision.
+     - costs margin
+     - comp_decision stays as it is. The window row of the previous finding replaces the gap.
+     - Pending with that row.
+   * - 14
+     - Wake-up margin. At ff_hot READY came 3.9 us before the integrators settled, because ota2's
+       output common mode stepped by 23 mV at reset release. At ss_cold they settled only
+       0.02 us before READY.
+     - blocks wake at ff_hot
+     - ota2's CMFB is preset and refreshed from a replica of its half-circuit instead of vbn, so
+       the reset state is the working state. The sequence is unchanged.
+     - ``wake`` bench at every corner and both ENABLE phases, rows ``wake`` and ``wake_settled``.
+       The integrators settle 7.8 to 11.7 us before READY (schematic, doc/notes/wake-ff-hot.md).
+   * - 15
+     - DC error at ss_cold. The first cut read -0.30% FS at +0.5 FS with no cause written down.
+     - costs margin
+     - The error was split by runs. The first integrator's charge balance contributes 0.003% FS.
+       The figure is the x1 state at the ends of one 256-clock window with the input on a
+       quantizer threshold, and it moves between -0.30 and +0.01% FS with the simulator's step
+       choices. The model must therefore be compared in the mean over records.
+     - ``dc_split`` deck and doc/notes/dc-error-split.md.
+   * - 16
+     - CI time. The whole signoff run took 100 CPU minutes with no layout and no model, 87 of
+       them in the nine top-level transients.
+     - blocks the CI budget with the extracted integ1
+     - Half of the time points of a clock were forced by the 0.1 ns pieces of the CLK edges.
+       Four pieces of 0.5 ns and steps of up to 200 ns in the long decks halve the CPU time.
+       A single straight ramp was faster but lost comparator decisions.
+     - Full-length dc, sine and wake runs before and after (doc/notes/bench-cpu-time.md). CI
+       prints each bench's CPU time and their total.
+   * - 17
+     - The tgate comment claimed that Cs1, Cd1 and Ci1 settle in 10 ns at 2.95 kohm, which is
+       1.7 time constants of 2 pF.
+     - minor
+     - The comment gives the time constant (5.9 ns, about 320 of them in a phase).
+     - The switch bench at ss_cold keeps the on-resistance row.
+   * - 18
+     - ota1 bench on the drawn integ1. With the loop closed inside integ1, 1 Tohm DC resistors
+       let the switches' junction leakage at 85 C pull the virtual grounds to 0.1 V, and the
+       gain read 23 dB at ff_hot.
+     - blocks ota1_gain as extracted
+     - The loop gain is taken by two current injections through the virtual-ground and output
+       ports, and the DC point is set through 1 Gohm, which reads the gain about 0.6 dB low.
+     - ``ota1`` bench. On the bare OTA the method matched the voltage and current injection
+       result within 0.01 dB and 0.01 deg.
