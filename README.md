@@ -25,9 +25,9 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | cell | file | contents |
 |---|---|---|
 | cadtrilevel | spice/cadtrilevel.spice | top level, wiring only |
-| integ1 | spice/integ1.spice | ota1, Cs1 = Cd1 = 2 pF, Ci1 = 4 pF per side, bottom-plate sampling, tri-level DAC switches, reset |
+| integ1 | spice/integ1.spice, scripts/integ1_layout.py | ota1, Cs1 = Cd1 = 2 pF, Ci1 = 4 pF per side as 0.5 pF MIM units, bottom-plate sampling, tri-level DAC switches, reset; drawn as one leaf cell |
 | integ2 | spice/integ2.spice | ota2, Cs2 = 0.25 pF, Ci2 = 0.5 pF per side, reset |
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB (ota2 preset and refreshed from a replica of its half-circuit) |
 | bias | spice/bias.spice | IBIAS diode behind a series switch, bias voltages, power-down clamps |
 | ffsum | spice/ffsum.spice | passive summing array, weights 1 : 1.56 : 0.92 : 0.5 (u, x1, x2, threshold) |
 | comp | spice/comp.spice | StrongARM comparator with SR latch, cleared in reset |
@@ -54,7 +54,7 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-All figures are schematic figures (no layout is drawn yet) from one full `signoff run` of commit 4b48110 on a clean clone (CI run, the same figures as the run of 59735b4), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
+The table below still holds the figures of the first cut: schematic figures, before integ1 was drawn, from one full `signoff run` of commit 4b48110 on a clean clone (CI run, the same figures as the run of 59735b4), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -81,15 +81,26 @@ SNDR (model), the model agreement and the flow rows wait for the real-number mod
 
 The plot (`make demo`, here drawn from the sine run of the signoff run above) shows the first 320 codes after READY and their sinc3 output against the input.
 
+Runs of this commit's design with integ1 extracted, each by `signoff sim` at the corners named: the sine amplitude error is -0.0014% FS at tt, 0.008% FS at ss_cold and -0.0125% FS at ff_hot. The ota1 DC gain on the extracted integ1 is 74.2, 73.4 and 71.9 dB at tt, ss_cold and ff_hot (`signoff run signoff/integ1.toml`, SIGNOFF PASS). The wake row misses at ff_hot with the extracted integ1 (21.4 us, see Known limits). A whole clean-clone signoff run of this design has not finished yet, so the table is not renewed.
+
+## Layout
+
+The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klayout.db), 605 by 107 um. The OTA input pair is 48 fingers in common centroid, the folding sources and sinks are interdigitated, and Cs1, Cd1 and Ci1 are 32 MIM units of 0.5 pF in a common-centroid array ringed by 40 dummy units. `make layout` writes build/gds/integ1.gds, which is never committed. signoff/integ1.toml judges it (DRC in KLayout and Magic, LVS, extraction, and the ota1 gain on the extracted netlist), and every bench of signoff/cadtrilevel.toml that holds integ1 simulates the extracted netlist. The planted layout fault swaps half the fingers of each input device to the other virtual ground and is caught by LVS. Details are in doc/notes/integ1-layout.md.
+
+![integ1 layout](doc/integ1_layout.png)
+
 ## Known limits
 
-- The wake row misses at ff_hot (21.4 us against 20 us), because the second OTA's output common mode needs one clock more than READY allows (doc/notes/wake-ff-hot.md).
-- The dc bench at ss_cold with -0.5 FS found DP and DN both high in 2 of 289 clocks, a comparator latch that keeps its old code when the decision comes late in the short evaluation window (doc/notes/comp-stale-code.md).
-- A top-level transient takes 12 to 14 CPU minutes, so the whole signoff run needs close to its 30 minutes on 8 cores and much longer on fewer cores.
+- With the extracted integ1 the wake row misses at ff_hot (21.4 us against 20 us). ota1's output common mode sits 36 mV from its final value during reset, and the first virtual grounds step by 17.6 mV at release, so integ1 settles one clock after READY. On the schematic, with ota2 preset from its replica reference, the integrators settled 7.8 to 11.7 us before READY.
+- The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold with -0.5 FS, DP and DN were both high in 2 of 289 clocks, so dc_mean is not measured there. Two repairs with a longer window failed (doc/notes/comp-long-window.md), and the row stands in signoff/pending.
+- The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
+- The DC sweep over 8 mismatch samples (`make mismatch`) and the comparator offset over 30 samples have not been run yet.
 - For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools below. `make demo` runs the main job, a top-level conversion of a −3 dBFS 1 kHz sine at typical, and writes doc/sine_tt.png (the bitstream and its sinc3 output). `make test` runs the tests: the Python measurement and coefficient code, the sequencer's synthesis and its Icarus testbench.
 
-Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and runs `signoff run` on every configuration in signoff/.
+Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
+
+Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md.
