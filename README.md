@@ -81,7 +81,7 @@ SNDR (model), the model agreement and the flow rows wait for the real-number mod
 
 The plot (`make demo`, here drawn from the sine run of the signoff run above) shows the first 320 codes after READY and their sinc3 output against the input.
 
-Runs of this commit's design with integ1 extracted, each by `signoff sim` at the corners named: the sine amplitude error is -0.0014% FS at tt, 0.008% FS at ss_cold and -0.0125% FS at ff_hot. The ota1 DC gain on the extracted integ1 is 74.2, 73.4 and 71.9 dB at tt, ss_cold and ff_hot (`signoff run signoff/integ1.toml`, SIGNOFF PASS). The wake row misses at ff_hot with the extracted integ1 (21.4 us, see Known limits). A whole clean-clone signoff run of this design has not finished yet, so the table is not renewed.
+Runs of this commit's design with integ1 extracted, each by `signoff sim` at the corners named: the sine amplitude error is -0.0014% FS at tt, 0.008% FS at ss_cold and -0.0125% FS at ff_hot. The ota1 DC gain on the extracted integ1 is 74.2, 73.4 and 71.9 dB at tt, ss_cold and ff_hot (`signoff run signoff/integ1.toml`, SIGNOFF PASS). The wake row misses at ff_hot with the extracted integ1 (21.4 us, see Known limits). A clean-clone CI run of commit 2986226 measured dc_mean at every corner and both signs within the limit (extracted integ1) and took 915 s of wall time on 8 cores, with 84.3 CPU minutes in the benches. It failed on the wake rows, which now stand in signoff/pending. The table is not renewed yet.
 
 ## Layout
 
@@ -91,7 +91,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- With the extracted integ1 the wake row misses at ff_hot (21.4 us against 20 us). ota1's output common mode sits 36 mV from its final value during reset, and the first virtual grounds step by 17.6 mV at release, so integ1 settles one clock after READY. On the schematic, with ota2 preset from its replica reference, the integrators settled 7.8 to 11.7 us before READY.
+- With the extracted integ1 the wake row misses at every corner (21.4 us against 20 us, clean-clone CI run of commit 2986226). ota1's output common mode sits 36 mV from its final value during reset, and the first virtual grounds step by 17.6 mV at release, so integ1 settles one clock after READY. On the schematic, with ota2 preset from its replica reference, the integrators settled 7.8 to 11.7 us before READY.
 - The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold with -0.5 FS, DP and DN were both high in 2 of 289 clocks, so dc_mean is not measured there. Two repairs with a longer window failed (doc/notes/comp-long-window.md), and the row stands in signoff/pending.
 - The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
 - The DC sweep over 8 mismatch samples (`make mismatch`) and the comparator offset over 30 samples have not been run yet.
