@@ -1,5 +1,55 @@
-A comparator window of about 100 ns was tried in two forms (schematic). With the summing arrays reset on a delayed phase 2 and cclk opening after the late phase 1, the comparator decided on a floating sum, and the opposite charge of the NMOS (REFN) and PMOS (REFP) threshold switches put -39 mV on its input at tt (about 0.15 FS of threshold shift). With the summing bottom plates held on an extended phase 1 instead, a bench with the real clock generator gave windows of 80.9, 104.7 and 149.7 ns and a 0.1 mV decision in 0.98, 1.18 and 2.25 ns at ff_hot, tt and ss_cold, but the dc bench at ss_cold with -0.5 FS set DP and DN together in 15 of 289 clocks.
+# Long comparator window
 
-Probing that run showed the cause. The top-level benches step up to 50 ns, and a window that opens some 16 ns after the CLK edge, or closes 150 ns after it, is stepped over in a single step of 6 to 12 ns. The StrongARM then sat at a mid-rail point or flipped from step to step, and the two-gate order between the SR latch gating and the StrongARM reset was lost. The window must open close to the CLK edge, where the clock PWL forces fine steps, and the latch must stop listening several ns (not two gates) before the StrongARM resets. Both changes were left unfinished, so the design stands as it was.
+We give the comparators a window of tens of ns in which the sum stays on their inputs and the SR latch listens. cclk still rises a few gates after the CLK falling edge, where the clock edge keeps the simulator on fine steps, so an ordinary decision is over within 2.5 ns of that edge. It now falls after four slow stages of 100 fF, and the late phase 1 falls one stage of 40 fF later, so the summing bottom plates hold the sum until the latches have stopped listening. The summing arrays themselves are unchanged.
+
+## Timing
+
+Edge times after the CLK pin crosses half of VDDD on its falling edge, from the clkgen bench deck with its capacitor loads (schematic, 0.1 ns steps). The earlier design is given for comparison.
+
+| edge | ff_hot | tt | ss_cold | ff_hot before | tt before | ss_cold before |
+|---|---|---|---|---|---|---|
+| ph1e falls (integ1 top plates open) | 0.9 | 1.1 | 1.7 | 0.9 | 1.2 | 1.7 |
+| cclk rises (latches listen, StrongARM evaluates one gate later) | 0.9 | 1.2 | 2.0 | 1.0 | 1.2 | 2.0 |
+| cclk falls (latch gate shut) | 33.9 | 55.9 | 123.2 | 3.5 | 5.3 | 10.7 |
+| StrongARM reset, after cclk falls | 4.7 | | 9.5 | two gates | two gates | two gates |
+| ph1 falls (summing bottom plates open) | 38.5 | 63.0 | 137.8 | 4.8 | 7.5 | 15.7 |
+| ph2e and ph2 rise (summing arrays reset, integrators integrate) | 51.3 | 80.5 | 163.5 | 17.6 | 25.0 | 41.4 |
+
+The StrongARM reset delay was taken from a scratch deck with the comparator alone at ff_hot and ss_cold and was not run at tt. Phase 2 loses at most 122 ns of its 1.95 us, and the first integrator still gets more than 170 time constants of settling at ss_cold. The rising edges of both phases and the falling edge of phase 2 are unchanged.
+
+## Comparator
+
+- The StrongARM runs on a NAND of the inverted cclk and a slow copy of it (60 fF on a long-channel inverter pair). It starts one gate after cclk rises and resets 5 to 10 ns after cclk falls. The NAND can only fall once the inverted cclk is high, so the latch gate is always shut before the StrongARM resets, whatever step the simulator takes.
+- The SR latch inputs are gated by shut, which is high while cclk is low. A capture flag also raises shut as soon as the SR latch holds the StrongARM decision (set with q high, or reset with q low), so a StrongARM that flips after it has decided is not heard. The flag clears while cclk is low.
+- The latch therefore listens from the rise of cclk until it has followed a decision, or until cclk falls if the StrongARM has not decided by then.
+
+The code reaches DP and DN within the window, before the late phase 1 falls, so it is final before phase 2 rises. The DAC driver decodes the code only while ph2 is high, so Cd1 sees no late code at all, and the DAC timing of the first integrator is unchanged.
+
+## Results
+
+The comp bench drives one comparator from the clock generator of the schematic, with a second comparator loading cclk as in the modulator, and a summing model sampled with +0.1 mV and then -0.1 mV. The window is the time for which cclk and the late phase 1 are both high, and window_margin_ns is that window minus the time from the rise of cclk until q moves, the smaller of the two signs. A comparator that never decides leaves no margin, and a wrong sign gives a negative margin. Runs are `signoff sim signoff/cadtrilevel.toml comp --corner C` on the schematic.
+
+| corner | window_ns | decide_small_ns | window_margin_ns | t_decide_ns (1 mV) | cpu_s |
+|---|---|---|---|---|---|
+| ff_hot | 33.14 | 1.07 | 32.07 | 1.03 | 107 |
+| tt | 54.86 | 1.26 | 53.60 | 1.22 | 112 |
+| ss_cold | 121.55 | 2.39 | 119.16 | 1.96 | 106 |
+
+The clock generator part of the bench runs at 1 MHz to save CPU time, because the window depends only on the CLK falling edge and the delays of the clock generator. The bench now takes about 100 CPU s a corner against 6 s before, almost all of it in the 0.05 ns steps through the clock generator.
+
+Top-level runs (`signoff sim signoff/cadtrilevel.toml dc --corner C --at dc_fs=X` and `... sine --corner tt`, schematic with integ1 extracted):
+
+TOP_TABLE
+
+## Failed attempts
+
+- Summing arrays reset on a delayed phase 2, with cclk opening after the late phase 1. The comparator decided on a floating sum, and the opposite charge of the NMOS (REFN) and PMOS (REFP) threshold switches put -39 mV on its input at tt (about 0.15 FS of threshold shift).
+- Summing bottom plates held on an extended phase 1, with a window that opened some 16 ns after the CLK edge and closed 150 ns after it. A bench with the real clock generator gave windows of 80.9, 104.7 and 149.7 ns and a 0.1 mV decision in 0.98, 1.18 and 2.25 ns at ff_hot, tt and ss_cold, but the dc bench at ss_cold with -0.5 FS set DP and DN together in 15 of 289 clocks. The top-level benches stepped over both window edges in single steps of 6 to 12 ns, the StrongARM sat at a mid-rail point or flipped from step to step, and the two-gate order between the latch gating and the StrongARM reset was lost.
+- The present timing with the latch gate open for the whole window. The comp and clkgen benches passed, but the dc bench at ss_cold with -0.5 FS set DP and DN together in 4 of 290 clocks and the one at tt with -0.5 FS in 1 of 290. Probing the ss_cold run showed a StrongARM that had decided cleanly at 3.4 ns jump to the other state in one 18 ns step at 120 ns, while its clock and inputs were still, in the step in which the last window delay stage ramped through its threshold. The open latch followed it. The capture flag was added against this, and the tt run then passed.
+- The last window delay stage as a Schmitt trigger, to turn its slow ramp into a fast edge. The dc bench then set DP and DN together in 14 of 290 clocks at ss_cold and in 1 of 290 at ff_hot, all between 100 and 141 ns after the CLK edge at ss_cold (33 ns at ff_hot), at the window close. Probing showed both SR latches, with their gates shut and their inputs still, jump from q low to q high together in one 16 ns step just before the Schmitt trigger switched. The Schmitt trigger was removed.
+
+## Open problem
+
+With the capture flag and the plain delay chain, the dc bench at ss_cold with -0.5 FS still sets DP and DN together in 4 of 290 clocks, so dc_mean is not measured there. Every failure we probed lies in a coarse time step of 15 to 18 ns near the end of the window, in which some node of the clock path ramps slowly through a gate threshold. The comparator latches were flipped without any change at their inputs, so the state was lost in the simulator's iterations within that step and not in the circuit. The old short window kept every comparator clock event within a few ns of the CLK edge, where the clock source forces fine steps. A window of tens of ns needs an edge tens of ns after the CLK edge, and none of the forms tried so far is resolved by the 200 ns top-level decks without such a jump. The next candidates are a window close that reaches the comparators only through stages that all switch within the fine steps of a CLK edge, or an SR latch whose state cannot be lost in one iteration, for example one held by a second latch clocked only on the CLK edge.
 
 A mismatch bench for the comparator offset found the decisions of a small input depend on the step size: with a 0.1 ns limit the sign was inverted from -5 to +5 mV, and with 0.05 ns, 0.01 ns or 1 ns it was monotonic with a trip point within 5 uV of zero (schematic, tt).
