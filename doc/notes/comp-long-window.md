@@ -37,9 +37,18 @@ The comp bench drives one comparator from the clock generator of the schematic, 
 
 The clock generator part of the bench runs at 1 MHz to save CPU time, because the window depends only on the CLK falling edge and the delays of the clock generator. The bench now takes about 100 CPU s a corner against 6 s before, almost all of it in the 0.05 ns steps through the clock generator.
 
-Top-level runs (`signoff sim signoff/cadtrilevel.toml dc --corner C --at dc_fs=X` and `... sine --corner tt`, schematic with integ1 extracted):
+Top-level runs, by `signoff sim signoff/cadtrilevel.toml dc --corner C --at dc_fs=X` and `signoff sim signoff/cadtrilevel.toml sine --corner tt`, with integ1 extracted and the rest schematic. The last column counts the clocks after READY in which DP and DN were both high at any time of the record.
 
-TOP_TABLE
+| run | figure | clocks with DP and DN both high | cpu_s |
+|---|---|---|---|
+| dc, ss_cold, -0.5 FS | not measured, DP and DN both high in 4 of 290 samples | 12 | 701 |
+| dc, tt, -0.5 FS | error 0.0061% FS | 0 | 506 |
+| dc, tt, +0.5 FS | error 0.0061% FS | 0 | 607 |
+| dc, ff_hot, -0.5 FS | error 0.0121% FS | 0 | 528 |
+| dc, ff_hot, +0.5 FS | error 0.0061% FS | 0 | 617 |
+| sine, tt | amplitude error 0.0492% FS | 0 | 589 |
+
+The sine bench prints no SNDR. Its amplitude error was -0.0014% FS before this change. The dc runs at ss_cold with +0.5 FS and the sine runs at ss_cold and ff_hot were not made. No run of the earlier design was made on the same machine for a CPU comparison. The last clean-clone CI run recorded 12 to 14 CPU minutes for each top-level transient of the earlier design, against 8.4 to 11.7 minutes here, but on a machine loaded differently.
 
 ## Failed attempts
 
@@ -50,6 +59,8 @@ TOP_TABLE
 
 ## Open problem
 
-With the capture flag and the plain delay chain, the dc bench at ss_cold with -0.5 FS still sets DP and DN together in 4 of 290 clocks, so dc_mean is not measured there. Every failure we probed lies in a coarse time step of 15 to 18 ns near the end of the window, in which some node of the clock path ramps slowly through a gate threshold. The comparator latches were flipped without any change at their inputs, so the state was lost in the simulator's iterations within that step and not in the circuit. The old short window kept every comparator clock event within a few ns of the CLK edge, where the clock source forces fine steps. A window of tens of ns needs an edge tens of ns after the CLK edge, and none of the forms tried so far is resolved by the 200 ns top-level decks without such a jump. The next candidates are a window close that reaches the comparators only through stages that all switch within the fine steps of a CLK edge, or an SR latch whose state cannot be lost in one iteration, for example one held by a second latch clocked only on the CLK edge.
+With the capture flag and the plain delay chain, the dc bench at ss_cold with -0.5 FS still sets DP and DN together in 4 of 290 samples, so dc_mean is not measured there. Seven of the eight overlaps begin 106 to 140 ns after the CLK edge, at the window close, in steps of 9 to 21 ns, and one begins 4.3 ns after it, in fine steps. In the two failures that we probed, a comparator latch was flipped in a step of 15 to 18 ns near the end of the window while its own inputs were still, and some node of the clock path ramped through a gate threshold in the same step. That pointed at the simulator's iterations rather than the circuit. A diagnostic copy of the same deck with Gear integration (not a bench change) does not support that reading. It set DP and DN together in 11 of 289 samples, nearly all of them DP rising 115 to 118 ns after the CLK edge in steps of about 5 ns, at the close of the window. A race in the comparator at the fall of cclk is therefore not excluded and is the first thing to probe next, with the capture flag, the latch gate (shut) and the StrongARM outputs saved around that edge at ss_cold.
+
+The old short window kept every comparator clock event within a few ns of the CLK edge, where the clock source forces fine steps. A window of tens of ns needs an edge tens of ns after the CLK edge, and none of the forms tried so far passes the dc bench at ss_cold.
 
 A mismatch bench for the comparator offset found the decisions of a small input depend on the step size: with a 0.1 ns limit the sign was inverted from -5 to +5 mV, and with 0.05 ns, 0.01 ns or 1 ns it was monotonic with a trip point within 5 uV of zero (schematic, tt).
