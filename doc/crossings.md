@@ -97,4 +97,4 @@ Rows that `signoff sim` judged at these crossings:
 | pd | ss_cold_rclow | pd_current | met on the schematic: 0.2065647 nA (at most 500) at ss_cold_rclow |
 | pd | ff_hot_rchigh | pd_current | met on the schematic: 1.510099 nA (at most 500) at ff_hot_rchigh |
 
-The dc runs at ff_hot_lowv and ff_hot_rchigh are listed above as failed because `signoff sim` exited non-zero, although both signs were measured and met dc_mean (0.0121 and 0.0061% FS at ff_hot_lowv, 0.0182 and -0.0061% FS at ff_hot_rchigh, in the sweep log). The driver judges a run by the exit code and is to be changed to read the runs. At ss_cold_rclow with -0.5 FS, DP and DN were both high in 2 of 290 clocks (the comparator window, see Known limits in the README). The wake rows missed at all three crossings with the extracted integ1 (21.385 us).
+The dc runs at ff_hot_lowv and ff_hot_rchigh are listed above as failed because `signoff sim` exited non-zero, although both signs were measured and met dc_mean (0.0121 and 0.0061% FS at ff_hot_lowv, 0.0182 and -0.0061% FS at ff_hot_rchigh, in the sweep log). The table was written by an earlier driver that judged a run by that exit code. The driver now reads the figures of each run from its folder (the deck's run.log and the post script's post.log) and lists the rows apart, and the table will be rewritten when `make crossings` runs next. At ss_cold_rclow with -0.5 FS, DP and DN were both high in 2 of 290 clocks (the comparator window, see Known limits in the README). The wake rows missed at all three crossings with the extracted integ1 (21.385 us).
