@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch layout clean
+.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean
 
 all: seq seq-sim test
 
@@ -63,6 +63,9 @@ crossings: venv seq
 
 mismatch: venv seq
 	$(PYTHON) scripts/sweep.py mismatch
+
+comp-offset: venv seq
+	$(PYTHON) scripts/sweep.py comp_offset
 
 # COEFFICIENTS
 ntf: venv

@@ -26,4 +26,4 @@ The StrongARM devices are standard-threshold PMOS because they have no drain vol
 
 These figures were taken before the clock delay was added. With it, the comp bench gives t_decide_ns of 1.15 at tt, 1.87 at ss_cold and 0.96 at ff_hot (schematic, signoff sim), the other columns were not run again.
 
-Every case gives `sign_ok = 1` for +1 mV followed by -1 mV. The supply current with clk low is 0.8 nA at ff_hot. These are schematic figures; the offset has not yet been simulated with mismatch.
+Every case gives `sign_ok = 1` for +1 mV followed by -1 mV. The supply current with clk low is 0.8 nA at ff_hot. These are schematic figures. The offset over mismatch is given in the comparator offset record, and the testbench that measures it in the note Comparator offset bench.
