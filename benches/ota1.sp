@@ -61,13 +61,14 @@ rdcp outp vgn 1e9
 rdcn outn vgp 1e9
 rdsp vgn return 1e9
 rdsn vgp return 1e9
-* The servo leaves the CMFB node at vbn plus the output common-mode error, the charge that the
-* preset and the phase 1 refresh hold on the CMFB capacitors. It senses through a 1 s low-pass,
-* so it is open at every analysis frequency. On the extracted netlist the node is xota_cmc.
+* The servo leaves the CMFB node at the replica reference cmcref plus the output common-mode error,
+* the charge that the preset and the phase 1 refresh hold on the CMFB capacitors. It senses through
+* a 1 s low-pass, so it is open at every analysis frequency. On the extracted netlist the nodes are
+* xota_cmc and xota_cmcref.
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
 rlow ocm ocmlow 1
 clow ocmlow 0 1
-bservo servo 0 v=v(vbn)+v(ocmlow)-v(vcm)
+bservo servo 0 v=v(xdut.xota.cmcref)+v(ocmlow)-v(vcm)
 rservo servo xdut.xota.cmc 1g
 rforce xdut.xota.cmc force 1e15
 vforce force 0 dc 0 ac 0

@@ -209,13 +209,19 @@ CASCODE_N = [("n", 5, 1, ["foldp", "outp", "foldp"], ["vbnc"] * 2, False),
 CONTROL = ("n", 1.6, 10, ["foldp", "vss", "foldn", "vss", "foldp"], ["cmc"] * 4, False)
 SINKS = ("n", 7.75, 20, ["foldp", "vss", "foldn", "vss", "foldp"], ["vbn"] * 4, False)
 
+# CMFB replica of ota1, one finger of each half-circuit device
+REPLICA_P = [single("p", 20, 10, "rsrc", "vbp", "vdda", False), single("p", 10, 1, "cmcref", "vbpc", "rsrc", True),
+             single("p", 23.2, 10, "rfold", "vbp", "vdda", False)]
+REPLICA_N = [single("n", 5, 1, "cmcref", "vbnc", "rfold", False), single("n", 1.6, 10, "rfold", "cmcref", "vss", False),
+             single("n", 7.75, 20, "rfold", "vbn", "vss", False)]
+
 # CMFB switches of ota1: (a, nmos gate, pmos gate, b)
 CMFB_SWITCHES = [
     ("crbotp", "ph2", "ph2b", "vcm"), ("crbotn", "ph2", "ph2b", "vcm"),
-    ("crtopp", "ph2", "ph2b", "vbn"), ("crtopn", "ph2", "ph2b", "vbn"),
+    ("crtopp", "ph2", "ph2b", "cmcref"), ("crtopn", "ph2", "ph2b", "cmcref"),
     ("crbotp", "ph1", "ph1b", "outp"), ("crbotn", "ph1", "ph1b", "outn"),
     ("crtopp", "ph1", "ph1b", "cmc"), ("crtopn", "ph1", "ph1b", "cmc"),
-    ("cmc", "rst", "rstb", "vbn"),
+    ("cmc", "rst", "rstb", "cmcref"),
 ]
 # transmission gates of integ1: (a, b, nmos gate, pmos gate)
 TGATES = [
@@ -240,10 +246,10 @@ UNIT_NETS = {"sp": ("tpp", "bsp"), "dp": ("tpp", "bdp"), "ip": ("vgn", "outp"),
 # with vss between the two sides and DC references outside them. An output track next to them would
 # add to Ci1 and move k1.
 TRACKS = ["snb", "spb", "szb", "rstb", "ph2b", "ph1b",
-          "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "crtopp", "crtopn", "crbotp", "crbotn",
+          "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "rsrc", "cmcref", "crtopp", "crtopn", "crbotp", "crbotn",
           "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "cmc", "outp", "outn",
           "vcm", "tpp", "vgn", "vss", "vgp", "tpn", "vbn",
-          "foldp", "foldn", "vbnc", "refn",
+          "foldp", "foldn", "rfold", "vbnc", "refn",
           "sz", "sp", "sn", "ph1", "ph2", "ph1e", "rst", "ph2e"]
 PORTS = ("inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vdda vss "
          "vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb").split()
@@ -293,7 +299,7 @@ def draw(path):
 
     # UPPER ROW, PMOS
     upper = Row(Canvas(cell, layout, height + 1.0))
-    pmos_group(upper, [SOURCES, *CASCODE_P, TAIL], "vdda")
+    pmos_group(upper, [SOURCES, *CASCODE_P, TAIL, *REPLICA_P], "vdda")
     switches = [double("p", 4, 0.35, a, gb, b, True) for a, b, g, gb in TGATES[:4]]
     switches += [double("p", 4, 0.15, a, gb, b, False) for a, b, gb in PSWITCHES]
     switches += [double("p", 4, 0.35, a, gb, b, True) for a, b, g, gb in TGATES[4:]]
@@ -313,7 +319,7 @@ def draw(path):
     for a, b, g in NSWITCHES[:2]:
         lower.device(single("n", 4, 0.15, a, g, b, False))
     lower.x += 2.0
-    for spec in [*CASCODE_N, CONTROL, SINKS]:
+    for spec in [*CASCODE_N, CONTROL, SINKS, *REPLICA_N]:
         lower.device(spec)
     lower.x += 2.0
     for a, b, g in NSWITCHES[2:]:

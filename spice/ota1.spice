@@ -30,16 +30,31 @@ xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcrp crtopp crbotp sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
 xcrn crtopn crbotn sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
 
+* CMFB REFERENCE
+* A half-circuit replica with its control device closed through the cascodes gives the cmc level at which
+* the sinks balance the sources. The preset and the refresh use it in place of vbn, which left the output
+* common mode 15 to 21 mV above vcm. Each replica device copies one drawn finger, so the 1.6 um control and
+* 7.75 um sink fingers see the same narrow-width shift. A quarter-width copy trimmed at tt was still 16 to
+* 28 mV apart between ss_cold and ff_hot.
+* The tail is 23.2 um rather than 23 um. This sets cmcref 4 to 8 mV above the DC balance point to take up
+* the charge of the refresh switches, so the clocked outputs sit within 6 mV of vcm, where rst holds them.
+xrsrc rsrc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrpc cmcref vbpc rsrc vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrnc cmcref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrtail rfold vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23.2 l=10 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xrctl rfold cmcref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
 * REFRESH ON PH2, SHARE ON PH1
 * The refresh capacitors are charged on ph2 and shared on ph1, so they stay off the outputs while the integrator integrates.
 xs2vpn crbotp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2vpp crbotp ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2vnn crbotn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2vnp crbotn ph2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bpn crtopp ph2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bpp crtopp ph2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnn crtopn ph2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnp crtopn ph2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpn crtopp ph2 cmcref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpp crtopp ph2b cmcref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnn crtopn ph2 cmcref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnp crtopn ph2b cmcref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1opn crbotp ph1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1opp crbotp ph1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1onn crbotn ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,8 +65,8 @@ xs1cnn crtopn ph1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xs1cnp crtopn ph1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PRESET
-* Holds cmc at vbn during rst. With the outputs held at vcm the capacitors then carry their operating charge.
-xspren cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsprep cmc rstb vbn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds cmc at cmcref during rst. With the outputs held at vcm the capacitors then carry their operating charge.
+xspren cmc rst cmcref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsprep cmc rstb cmcref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -32,11 +32,11 @@ The control sinks have half the length of the fixed ones, so their small gate ke
 
 ## Common-mode feedback
 
-Each output drives cmc through Cc (0.2 pF in ota1). A refresh capacitor Cr (0.1 pF) on each side is charged to vcm - vbn during ph2 and placed across Cc during ph1, so that the outputs carry no refresh load while the integrator integrates. In steady state Cc holds vcm - vbn, so the outputs settle where cmc is vbn plus the common-mode error of the outputs.
+Each output drives cmc through Cc (0.2 pF in ota1). A refresh capacitor Cr (0.1 pF) on each side is charged to vcm - cmcref during ph2 and placed across Cc during ph1, so that the outputs carry no refresh load while the integrator integrates. In steady state Cc holds vcm - cmcref, so the outputs settle where cmc is cmcref plus the common-mode error of the outputs.
 
-In ota2 the refresh and the preset take their level from cmcref rather than vbn. A replica of the ota2 half-circuit (source, cascodes, a tail half of 11.2/10, fixed sink and control device) closes its control gate through the cascodes, so cmcref is the cmc level at which the sinks balance the sources. With vbn the ota2 outputs settled 11 mV above vcm at ss_cold and 12 mV below it at ff_hot, and the preset was wrong by the same amount. The replica draws 2.7 uA at tt. In ota1 the same replica only tracks at full scale (10.7 uA), so ota1 still uses vbn.
+In both OTAs the refresh and the preset take their level from cmcref rather than vbn. A replica of the half-circuit (source, cascodes, a tail half, fixed sink and control device) closes its control gate through the cascodes, so cmcref is the cmc level at which the sinks balance the sources. With vbn the ota2 outputs settled 11 mV above vcm at ss_cold and 12 mV below it at ff_hot, and the ota1 outputs 15 to 21 mV above vcm, and the preset was wrong by the same amount. The ota2 replica copies ota2's own devices with a tail of 11.2/10 and draws 2.7 uA at tt. The ota1 replica copies one drawn finger of each ota1 device with a tail of 23.2/10 and draws 5.5 uA, because a quarter-width copy did not track the narrow sink and control fingers over the corners.
 
-During rst a transmission gate holds cmc at its reference level (vbn in ota1, cmcref in ota2). The integrator's reset switches hold the outputs at vcm at the same time, so Cc is preset to its operating charge and the loop starts settled. Every switch is an lvt transmission gate (1/0.15 NMOS and 1/0.35 PMOS in ota1, minimum width in ota2). ota2 uses a quarter of ota1's capacitors.
+During rst a transmission gate holds cmc at cmcref. The integrator's reset switches hold the outputs at vcm at the same time, so Cc is preset to its operating charge and the loop starts settled. Every switch is an lvt transmission gate (1/0.15 NMOS and 1/0.35 PMOS in ota1, minimum width in ota2). ota2 uses a quarter of ota1's capacitors.
 
 ## Testbenches
 
@@ -45,7 +45,7 @@ benches/ota1.sp and benches/ota2.sp hold the amplifier in ph2 with its integrati
 - ota1 has Ci1 = 4 pF from each output to the opposite input, Cs1 + Cd1 = 4 pF from each input to a fixed node and 3 pF of load per side. ota2 has 0.5 pF, 0.25 pF and 1 pF.
 - The differential loop gain is taken with a voltage and a current injection at the outputs, combined as T = (Tv·Ti - 1)/(Tv + Ti + 2). We checked the formula against the exact return ratio of an ideal transconductor with the same capacitive network.
 - The CM loop is opened at the internal node xdut.cmc. The return path H is v(cmc) over the output common mode with the loop closed, the forward path G is the output common mode with cmc forced at its operating point, and T = -G·H. The extracted netlist must therefore keep the node name cmc.
-- The DC point comes from bench-only elements. 1 Tohm resistors beside Ci and Cs have their capacitors' time constants, and a servo through 1 Gohm puts cmc at vbn plus the output common-mode error, which is the steady state that the preset and the refresh leave. The servo senses through a 1 s low-pass, so it is open in every AC run.
+- The DC point comes from bench-only elements. 1 Tohm resistors beside Ci and Cs have their capacitors' time constants, and a servo through 1 Gohm puts cmc at cmcref plus the output common-mode error, which is the steady state that the preset and the refresh leave. The servo senses through a 1 s low-pass, so it is open in every AC run.
 - gain_db is |vod/vid| at 0.1 Hz with the feedback in place, and idd_ua counts the OTA and the bias block but not the 5 uA reference.
 
 Each bench takes about 0.6 s of CPU at every corner.
