@@ -23,3 +23,5 @@ The ota1 bench on the extracted integ1 (`signoff sim signoff/cadtrilevel.toml ot
 | ff_hot | 71.34 | 84.8 | 87.0 | 34.85 |
 
 The gain at ff_hot fell from 71.85 dB because the outputs now sit at vcm in the bench rather than 21 mV above it.
+
+The DC bench with the replica in place gives mean_fs = 0.5 and error_pct_fs = 0 at dc_fs = 0.5, with x1 peaking at 1.070 V (`signoff sim signoff/cadtrilevel.toml dc --corner tt --at dc_fs=0.5`, extracted integ1, 389 cpu_s).
