@@ -1,28 +1,44 @@
 .subckt ota1 inp inn outp outn vdda vss vbp vbpc vbnc vbn vcm ph1 ph1b ph2 ph2b rst rstb
 
+* Every device but the input pair is written as its drawn fingers, so the schematic sees the same
+* narrow-width shift as the layout. The CMFB replica below is trimmed to those fingers.
+
 * INPUT PAIR
 * The pair has its own n-well on tail, which keeps its threshold low enough for the 0.45 V input common mode at ss_cold.
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=92 l=10 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xtaila tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xtailb tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xtailc tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xtaild tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1.35 ad=174 as=174 pd=1200.58 ps=1200.58
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1.35 ad=174 as=174 pd=1200.58 ps=1200.58
 
 * FOLDING SINKS
 * The control devices carry a quarter of the sink current at half the length. Their small gate keeps the CMFB capacitive divider near one half.
-xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.495 as=4.495 pd=31.58 ps=31.58
-xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.495 as=4.495 pd=31.58 ps=31.58
-xctlp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xctln foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xsinkpa foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xsinkpb foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xsinkna foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xsinknb foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xctlpa foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xctlpb foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xctlna foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xctlnb foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * CASCODES
 * The PMOS cascodes are lvt because standard devices would need vbpc below 0.1 V at ss_cold.
-xncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcp outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpcn outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xncpa outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncpb outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncna outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncnb outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcpa outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcpb outp vbpc srcp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcna outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcnb outn vbpc srcn vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SOURCES
-xsrcp srcp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsrcn srcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsrcpa srcp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrcpb srcp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrcna srcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrcnb srcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMMON-MODE FEEDBACK
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

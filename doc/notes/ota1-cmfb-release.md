@@ -12,7 +12,7 @@ The tail is 0.2 um wider than the drawn tail finger, so cmcref sits a few mV abo
 | ss_cold | -7.7 | 15.0 | -7.4 |
 | ff_hot | -4.5 | 19.8 | -3.1 |
 
-On the schematic the same DC point reads -27.9, -32.5 and -22.4 mV. The schematic writes the sinks and control devices as single wide devices, while the layout and the replica use 7.75 um and 1.6 um fingers, and the narrow fingers carry less current. Every top-level bench simulates the extracted integ1, so the replica is trimmed against the drawn fingers.
+The schematic first wrote the sinks and control devices as single wide devices, while the layout and the replica use 7.75 um and 1.6 um fingers, and the narrow fingers carry less current. The same DC point then read -27.9, -32.5 and -22.4 mV on the schematic. ota1 is now written as its drawn fingers, and the schematic reads -6.0, -7.7 and -4.5 mV at tt, ss_cold and ff_hot, the extracted figures within 0.1 mV (operating point of the ota1 bench on the schematic cells). LVS still matches (`signoff run signoff/integ1.toml`, SIGNOFF PASS).
 
 The ota1 bench on the extracted integ1 (`signoff sim signoff/cadtrilevel.toml ota1 --corner C`) gives:
 
