@@ -131,7 +131,8 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - ota2's CMFB is preset and refreshed from a replica of its half-circuit instead of vbn, so
        the reset state is the working state. The sequence is unchanged.
      - ``wake`` bench at every corner and both ENABLE phases, rows ``wake`` and ``wake_settled``.
-       The integrators settle 7.8 to 11.7 us before READY (schematic, doc/notes/wake-ff-hot.md).
+       On the schematic the integrators settled 7.8 to 11.7 us before READY. With integ1 drawn
+       the rows missed again until ota1 got the same reference (finding 19).
    * - 15
      - DC error at ss_cold. The first cut read -0.30% FS at +0.5 FS with no cause written down.
      - costs margin
@@ -164,3 +165,45 @@ yet, the case stands in ``signoff/pending`` under its own key.
        ports, and the DC point is set through 1 Gohm, which reads the gain about 0.6 dB low.
      - ``ota1`` bench. On the bare OTA the method matched the voltage and current injection
        result within 0.01 dB and 0.01 deg.
+   * - 19
+     - Wake-up with the drawn integ1. ota1's CMFB was still preset and refreshed from vbn, so its
+       output common mode sat 36 mV from its final value during reset and the first virtual
+       grounds stepped by 17.6 mV at release. integ1 settled one clock after READY at every
+       corner (21.4 us).
+     - blocks wake and wake_settled
+     - ota1 takes cmc from a replica of one drawn finger of each half-circuit device, trimmed so
+       the clocked outputs sit within 6 mV of vcm. A quarter-width replica could not track over
+       the corners. The replica adds 5.5 uA.
+     - ``wake`` bench on the extracted integ1 at every corner and both ENABLE phases. READY
+       came 7.8 to 11.7 us after both integrators settled, in single ``signoff sim`` runs.
+   * - 20
+     - Schematic against layout. ota1's sinks and control devices were written as single wide
+       devices and drawn as 7.75 um and 1.6 um fingers, whose narrow-width shift differs. The
+       replica trimmed on the layout read cmc 22 to 33 mV from cmcref on the schematic.
+     - costs margin
+     - ota1 is written as its drawn fingers (every device but the input pair).
+     - Operating point of the ota1 bench on the schematic cells against the extracted netlist,
+       within 0.1 mV. LVS matches.
+   * - 21
+     - Comparator offset. The StrongARM pair of 4/0.6 and the cross-coupled devices of 2/0.15
+       give sigma 5.7 mV over 30 samples, so |mean| + 3 sigma is 19.0 mV against the 15 mV
+       budget of the comparator.
+     - costs margin
+     - StrongARM resized (see the comparator offset note).
+     - ``comp_offset`` bench over 30 fixed-seed samples at tt, rows ``comp_offset`` and
+       ``comp_offset_monotonic``, and ``make comp-offset`` for the record.
+   * - 22
+     - Comparator decisions and the time step. With steps of 0.08 ns or more the bisection of a
+       small input gave a non-monotonic transfer, inverted between about -5 and +5 mV.
+     - hides faults
+     - The offset bench limits the step to 0.02 ns and checks each sample for a monotonic
+       transfer. The top-level decks are not held to that step, so decisions on inputs of a few
+       mV can carry this error there, which the loop sees as quantizer noise.
+     - ``comp_offset`` bench, step table in the comparator offset note.
+   * - 23
+     - The crossing and mismatch sweeps judged a run by the exit code of ``signoff sim``, which
+       is non-zero when a row misses, so runs that had measured were written as failed.
+     - hides faults
+     - Each run is judged by its folder and the figures in its logs. signoff's row verdicts are
+       listed apart.
+     - ``tests/test_sweep.py`` with run folders in ``tests/cases/sweep``.
