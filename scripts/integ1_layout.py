@@ -245,9 +245,13 @@ UNIT_NETS = {"sp": ("tpp", "bsp"), "dp": ("tpp", "bdp"), "ip": ("vgn", "outp"),
 # to the NMOS row, so their stubs cross few tracks. The virtual grounds and top plates sit in the middle
 # with vss between the two sides and DC references outside them. An output track next to them would
 # add to Ci1 and move k1.
+# The CMFB node cmc runs between the two outputs so that its sensing capacitors see equal wiring on
+# both sides, and a vss shield on either side of the outputs keeps the DAC plates and vcm off them.
+# A net listed more than once gets a track at each place. Its stubs land on the last one, and the others
+# are shields as long as their two neighbours.
 TRACKS = ["snb", "spb", "szb", "rstb", "ph2b", "ph1b",
           "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "rsrc", "cmcref", "crtopp", "crtopn", "crbotp", "crbotn",
-          "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "cmc", "outp", "outn",
+          "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "vss", "outp", "cmc", "outn", "vss",
           "vcm", "tpp", "vgn", "vss", "vgp", "tpn", "vbn",
           "foldp", "foldn", "rfold", "vbnc", "refn",
           "sz", "sp", "sn", "ph1", "ph2", "ph1e", "rst", "ph2e"]
@@ -295,7 +299,10 @@ def draw(path):
     layout.dbu = 0.001
     cell = layout.create_cell("integ1")
     height = 0.9 + len(TRACKS) * TRACK_PITCH
-    track_y = {net: height - 0.6 - i * TRACK_PITCH for i, net in enumerate(TRACKS)}
+    track_y = [height - 0.6 - i * TRACK_PITCH for i in range(len(TRACKS))]
+    places = {}
+    for i, net in enumerate(TRACKS):
+        places.setdefault(net, []).append(i)
 
     # UPPER ROW, PMOS
     upper = Row(Canvas(cell, layout, height + 1.0))
@@ -354,13 +361,14 @@ def draw(path):
 
     # STUBS AND TRACKS
     c = Canvas(cell, layout)
-    spans = {}
+    spans = [[] for net in TRACKS]
     for row in (upper, lower, caps_up, caps_down):
         edge = row.canvas.base
         for net, x, layer in row.terminals:
-            y = track_y[net]
+            track = places[net][-1]
+            y = track_y[track]
             sign = 1 if row.canvas.flip else -1
-            spans.setdefault(net, []).append(x)
+            spans[track].append(x)
             if layer == "met1":
                 c.box("met1", x - 0.145, y + sign * 0.16, x + 0.145, edge)
                 c.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -374,13 +382,34 @@ def draw(path):
                 c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
                 c.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
             c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    for net, xs in spans.items():
-        y = track_y[net]
+
+    # SHIELDS AND STRAPS
+    # The shields are strapped to their net where the dummy bar stub of the upper array row comes down
+    # beside the array, so the strap crosses no track that the stub did not.
+    strap_x = start - 2.0
+    for i, xs in enumerate(spans):
+        if not xs:
+            xs += [x for j in (i - 1, i + 1) for x in spans[j]]
+    for net, tracks in places.items():
+        if len(tracks) == 1:
+            continue
+        top, bottom = track_y[tracks[0]], track_y[tracks[-1]]
+        c.box("met3", strap_x - 0.25, bottom - 0.25, strap_x + 0.25, top + 0.25)
+        for track in tracks:
+            spans[track].append(strap_x)
+            c.box("via2", strap_x - 0.1, track_y[track] - 0.1, strap_x + 0.1, track_y[track] + 0.1)
+
+    labelled = set()
+    for track, xs in enumerate(spans):
+        net, y = TRACKS[track], track_y[track]
+        if not xs:
+            continue
         c.box("met2", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
-        if net in PORTS:
+        if net in PORTS and net not in labelled:
+            labelled.add(net)
             text = db.Text(net, db.Trans(grid(min(xs) - 0.15), grid(y)))
             cell.shapes(layout.layer(*MET2_LABEL)).insert(text)
-    missing = set(PORTS) - set(spans)
+    missing = set(PORTS) - labelled
     if missing:
         raise SystemExit(f"ports with no wire: {' '.join(sorted(missing))}")
     layout.write(path)
