@@ -207,3 +207,12 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - Each run is judged by its folder and the figures in its logs. signoff's row verdicts are
        listed apart.
      - ``tests/test_sweep.py`` with run folders in ``tests/cases/sweep``.
+   * - 24
+     - CMFB coupling in the drawn integ1. The cmc track ran beside outp and the DAC plate bdn, so
+       it coupled 26.1 fF to outp, 9.1 fF to outn and 10.1 fF to bdn. The CMFB then sensed the
+       outputs with unequal weight and every DAC step kicked cmc.
+     - costs margin
+     - cmc runs between outp and outn, with a vss shield outside each. cmc reads 26.0 and
+       25.5 fF to the outputs and 0.3 fF to bdn.
+     - Extraction of ``signoff run signoff/integ1.toml``, and the ``wake`` and ``ota1`` benches
+       on the extracted netlist (doc/notes/integ1-layout-cmc.md).
