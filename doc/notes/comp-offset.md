@@ -32,6 +32,66 @@ At 0.1 ns the decision is inverted between about -5 and +5 mV, as found in an ea
 
 One sample takes 22 transients. With 30 ns transients a sample took about 7.6 CPU s, and the trip points were the same as with the 20 ns kept now. The CPU time of every sample of the sweep is in the comparator offset record.
 
-## Offset against the budget
+## Which devices set the offset
 
-The sweep of 30 samples misses the comparator budget of the architecture document (Blocks section), so no project row was added for it. The mean is within two standard errors of zero, and the trip point without mismatch is 2.4 uV, so we take the offset to be random. The input pair is 4/0.6 lvt and the cross-coupled devices are 2/0.15, and the sweep does not tell which pair dominates.
+With the StrongARM at its first sizes (input pair 4/0.6 lvt, cross-coupled NMOS and PMOS 2/0.15), the sweep gave a mean of -1.951 mV, a sigma of 5.692 mV and 19.028 mV for abs(mean) + 3 sigma, which misses the comparator budget of 15 mV in the Blocks section of the architecture document (`make comp-offset`, schematic).
+
+To split this figure we ran the same deck with the same 30 seeds on copies of the cell under build/, with mismatch kept in one group of devices only (tt, 0.9 V common mode, schematic, ngspice run directly). Every other device was given `mult=1e12`. In the kit's models for these devices `mult` enters only the mismatch term, so the circuit is unchanged and every device still takes its own draw in the same order.
+
+| mismatch kept in | mean (mV) | sigma (mV) | abs(mean) + 3 sigma (mV) |
+|---|---|---|---|
+| every device | -1.951 | 5.692 | 19.03 |
+| input pair | -2.179 | 4.481 | 15.62 |
+| cross-coupled NMOS and PMOS | 0.216 | 2.061 | 6.40 |
+| reset devices | 0.014 | 0.068 | 0.22 |
+| every other device (tail, clock, inverters, SR latch) | -0.015 | 0.070 | 0.23 |
+
+The input pair dominates. The pair and cross-coupled offsets of each sample add up to the full offset within 0.22 mV, and the two offsets happen to be correlated (0.42) over these 30 seeds, which is why the full sigma is above the root sum of squares of the two.
+
+## Sizing
+
+The offset of each group scales with one over the square root of its gate area, and the fixed seeds keep the draws of every sample. Scaling the two groups of the table above predicted 11.5 mV with the pair area tripled and the cross-coupled area doubled, and 10.4 mV with the pair area four times larger and the same cross-coupled devices. We kept the pair lvt and long, because an 8/0.3 pair gave every decision the wrong sign at ff_hot with 1.15 V common mode (see the earlier note on the comparator input pair). The cross-coupled devices were made wider rather than longer, which makes them stronger against the pair.
+
+| device | before | now |
+|---|---|---|
+| xinput_a, xinput_b (lvt) | 4/0.6 | 8/0.9 |
+| xcross_na, xcross_nb | 2/0.15 | 4/0.15 |
+| xcross_pa, xcross_pb | 2/0.15 | 4/0.15 |
+| tail and reset devices | unchanged | unchanged |
+
+Two sizings were run in full (`make comp-offset` at tt, 30 samples, schematic). Both meet the budget, and both came in below the area prediction.
+
+| input pair | cross-coupled | mean (mV) | sigma (mV) | abs(mean) + 3 sigma (mV) | monotonic |
+|---|---|---|---|---|---|
+| 8/1.2 | 4/0.15 | -0.922 | 2.934 | 9.72 | 30 of 30 |
+| 8/0.9 | 4/0.15 | -1.121 | 3.237 | 10.83 | 30 of 30 |
+
+We kept 8/0.9. The 8/1.2 pair took 4.47 ns to decide 1 mV at ss_cold with 0.65 V common mode, against 3.96 ns before, which leaves little of the 5 ns budget, and it loads the summing node with about 19 fF more than 8/0.9 after the decision. No sizing failed.
+
+## Decision time and sign
+
+The 0.9 V column is the comp bench (`signoff sim signoff/cadtrilevel.toml comp --corner C`, schematic). The 0.65 V and 1.15 V columns are copies of the same generated deck with only the common mode changed, run by ngspice directly (schematic). Every case gave `sign_ok = 1`.
+
+| corner | 0.65 V (ns) | 0.9 V (ns) | 1.15 V (ns) | 0.9 V before (ns) |
+|---|---|---|---|---|
+| tt | 2.20 | 1.24 | 1.11 | 1.15 |
+| ss_cold | 4.04 | 1.92 | 1.67 | 1.87 |
+| ff_hot | 1.75 | 1.06 | 0.93 | 0.96 |
+
+At ff_hot with 1.15 V common mode, the same copy with ±4 mV also decided both signs correctly (0.92 ns).
+
+## Power-down current
+
+The pd bench at ff_hot (`signoff sim signoff/cadtrilevel.toml pd --corner ff_hot`, schematic) gives 1.55 nA from VDDA, against 1.53 nA with the previous sizes. The cross-coupled PMOS devices stay standard threshold, because out_a and out_b are precharged to vdda while clk is low and they see no drain voltage. With the comparator fault patch applied, the same run gives 791 nA, so that fault still fails pd_current.
+
+## Input capacitance
+
+The capacitance seen at inp was taken from a 1 MHz AC run at tt with both inputs at 0.9 V and clr low (schematic). With clk low the tail is off and the pair is nearly cut off. With clk high the operating point has the latch decided and the pair fully on, which is the load the summing array sees after the decision.
+
+| input pair | clk low (fF) | clk high (fF) |
+|---|---|---|
+| 4/0.6 | 4.9 | 19.5 |
+| 8/0.9 | 12.6 | 57.7 |
+| 8/1.2 | 15.6 | 76.5 |
+
+The summing array holds about 400 fF per side (100 fF unit), so the comparator adds about 8 fF while the sum settles and about 38 fF after the decision. This load attenuates the signal and the threshold charge alike, so it does not move the thresholds, but the comparator offset referred to the summing-array inputs grows by about 2%. Kickback onto the summing nodes was not measured, and the top-level benches were not run with the new sizes.
