@@ -189,7 +189,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        give sigma 5.7 mV over 30 samples, so |mean| + 3 sigma is 19.0 mV against the 15 mV
        budget of the comparator.
      - costs margin
-     - StrongARM resized (see the comparator offset note).
+     - The input pair, which gave most of the offset, is 8/0.9 and the cross-coupled devices
+       4/0.15. |mean| + 3 sigma is 10.8 mV (schematic), and the 1 mV decision at ss_cold
+       stays at 1.9 ns.
      - ``comp_offset`` bench over 30 fixed-seed samples at tt, rows ``comp_offset`` and
        ``comp_offset_monotonic``, and ``make comp-offset`` for the record.
    * - 22
