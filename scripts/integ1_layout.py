@@ -209,13 +209,19 @@ CASCODE_N = [("n", 5, 1, ["foldp", "outp", "foldp"], ["vbnc"] * 2, False),
 CONTROL = ("n", 1.6, 10, ["foldp", "vss", "foldn", "vss", "foldp"], ["cmc"] * 4, False)
 SINKS = ("n", 7.75, 20, ["foldp", "vss", "foldn", "vss", "foldp"], ["vbn"] * 4, False)
 
+# CMFB replica of ota1, one finger of each half-circuit device
+REPLICA_P = [single("p", 20, 10, "rsrc", "vbp", "vdda", False), single("p", 10, 1, "cmcref", "vbpc", "rsrc", True),
+             single("p", 23.2, 10, "rfold", "vbp", "vdda", False)]
+REPLICA_N = [single("n", 5, 1, "cmcref", "vbnc", "rfold", False), single("n", 1.6, 10, "rfold", "cmcref", "vss", False),
+             single("n", 7.75, 20, "rfold", "vbn", "vss", False)]
+
 # CMFB switches of ota1: (a, nmos gate, pmos gate, b)
 CMFB_SWITCHES = [
     ("crbotp", "ph2", "ph2b", "vcm"), ("crbotn", "ph2", "ph2b", "vcm"),
-    ("crtopp", "ph2", "ph2b", "vbn"), ("crtopn", "ph2", "ph2b", "vbn"),
+    ("crtopp", "ph2", "ph2b", "cmcref"), ("crtopn", "ph2", "ph2b", "cmcref"),
     ("crbotp", "ph1", "ph1b", "outp"), ("crbotn", "ph1", "ph1b", "outn"),
     ("crtopp", "ph1", "ph1b", "cmc"), ("crtopn", "ph1", "ph1b", "cmc"),
-    ("cmc", "rst", "rstb", "vbn"),
+    ("cmc", "rst", "rstb", "cmcref"),
 ]
 # transmission gates of integ1: (a, b, nmos gate, pmos gate)
 TGATES = [
@@ -239,11 +245,15 @@ UNIT_NETS = {"sp": ("tpp", "bsp"), "dp": ("tpp", "bdp"), "ip": ("vgn", "outp"),
 # to the NMOS row, so their stubs cross few tracks. The virtual grounds and top plates sit in the middle
 # with vss between the two sides and DC references outside them. An output track next to them would
 # add to Ci1 and move k1.
+# The CMFB node cmc runs between the two outputs so that its sensing capacitors see equal wiring on
+# both sides, and a vss shield on either side of the outputs keeps the DAC plates and vcm off them.
+# A net listed more than once gets a track at each place. Its stubs land on the last one, and the others
+# are shields as long as their two neighbours.
 TRACKS = ["snb", "spb", "szb", "rstb", "ph2b", "ph1b",
-          "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "crtopp", "crtopn", "crbotp", "crbotn",
-          "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "cmc", "outp", "outn",
+          "vdda", "vbp", "vbpc", "tail", "srcp", "srcn", "rsrc", "cmcref", "crtopp", "crtopn", "crbotp", "crbotn",
+          "refp", "inp", "inn", "bsp", "bsn", "bdp", "bdn", "vss", "outp", "cmc", "outn", "vss",
           "vcm", "tpp", "vgn", "vss", "vgp", "tpn", "vbn",
-          "foldp", "foldn", "vbnc", "refn",
+          "foldp", "foldn", "rfold", "vbnc", "refn",
           "sz", "sp", "sn", "ph1", "ph2", "ph1e", "rst", "ph2e"]
 PORTS = ("inp inn outp outn vgp vgn sp spb sn snb sz szb refp refn vcm vdda vss "
          "vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb").split()
@@ -289,11 +299,14 @@ def draw(path):
     layout.dbu = 0.001
     cell = layout.create_cell("integ1")
     height = 0.9 + len(TRACKS) * TRACK_PITCH
-    track_y = {net: height - 0.6 - i * TRACK_PITCH for i, net in enumerate(TRACKS)}
+    track_y = [height - 0.6 - i * TRACK_PITCH for i in range(len(TRACKS))]
+    places = {}
+    for i, net in enumerate(TRACKS):
+        places.setdefault(net, []).append(i)
 
     # UPPER ROW, PMOS
     upper = Row(Canvas(cell, layout, height + 1.0))
-    pmos_group(upper, [SOURCES, *CASCODE_P, TAIL], "vdda")
+    pmos_group(upper, [SOURCES, *CASCODE_P, TAIL, *REPLICA_P], "vdda")
     switches = [double("p", 4, 0.35, a, gb, b, True) for a, b, g, gb in TGATES[:4]]
     switches += [double("p", 4, 0.15, a, gb, b, False) for a, b, gb in PSWITCHES]
     switches += [double("p", 4, 0.35, a, gb, b, True) for a, b, g, gb in TGATES[4:]]
@@ -313,7 +326,7 @@ def draw(path):
     for a, b, g in NSWITCHES[:2]:
         lower.device(single("n", 4, 0.15, a, g, b, False))
     lower.x += 2.0
-    for spec in [*CASCODE_N, CONTROL, SINKS]:
+    for spec in [*CASCODE_N, CONTROL, SINKS, *REPLICA_N]:
         lower.device(spec)
     lower.x += 2.0
     for a, b, g in NSWITCHES[2:]:
@@ -348,13 +361,14 @@ def draw(path):
 
     # STUBS AND TRACKS
     c = Canvas(cell, layout)
-    spans = {}
+    spans = [[] for net in TRACKS]
     for row in (upper, lower, caps_up, caps_down):
         edge = row.canvas.base
         for net, x, layer in row.terminals:
-            y = track_y[net]
+            track = places[net][-1]
+            y = track_y[track]
             sign = 1 if row.canvas.flip else -1
-            spans.setdefault(net, []).append(x)
+            spans[track].append(x)
             if layer == "met1":
                 c.box("met1", x - 0.145, y + sign * 0.16, x + 0.145, edge)
                 c.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -368,13 +382,34 @@ def draw(path):
                 c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
                 c.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
             c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    for net, xs in spans.items():
-        y = track_y[net]
+
+    # SHIELDS AND STRAPS
+    # The shields are strapped to their net where the dummy bar stub of the upper array row comes down
+    # beside the array, so the strap crosses no track that the stub did not.
+    strap_x = start - 2.0
+    for i, xs in enumerate(spans):
+        if not xs:
+            xs += [x for j in (i - 1, i + 1) for x in spans[j]]
+    for net, tracks in places.items():
+        if len(tracks) == 1:
+            continue
+        top, bottom = track_y[tracks[0]], track_y[tracks[-1]]
+        c.box("met3", strap_x - 0.25, bottom - 0.25, strap_x + 0.25, top + 0.25)
+        for track in tracks:
+            spans[track].append(strap_x)
+            c.box("via2", strap_x - 0.1, track_y[track] - 0.1, strap_x + 0.1, track_y[track] + 0.1)
+
+    labelled = set()
+    for track, xs in enumerate(spans):
+        net, y = TRACKS[track], track_y[track]
+        if not xs:
+            continue
         c.box("met2", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
-        if net in PORTS:
+        if net in PORTS and net not in labelled:
+            labelled.add(net)
             text = db.Text(net, db.Trans(grid(min(xs) - 0.15), grid(y)))
             cell.shapes(layout.layer(*MET2_LABEL)).insert(text)
-    missing = set(PORTS) - set(spans)
+    missing = set(PORTS) - labelled
     if missing:
         raise SystemExit(f"ports with no wire: {' '.join(sorted(missing))}")
     layout.write(path)
