@@ -61,7 +61,7 @@ The sine bench prints no SNDR. Its amplitude error was -0.0014% FS before this c
 
 With the capture flag and the plain delay chain, the dc bench at ss_cold with -0.5 FS still sets DP and DN together in 4 of 290 samples, so dc_mean is not measured there. Seven of the eight overlaps begin 106 to 140 ns after the CLK edge, at the window close, in steps of 9 to 21 ns, and one begins 4.3 ns after it, in fine steps. In the two failures that we probed, a comparator latch was flipped in a step of 15 to 18 ns near the end of the window while its own inputs were still, and some node of the clock path ramped through a gate threshold in the same step. That pointed at the simulator's iterations rather than the circuit. A diagnostic copy of the same deck with Gear integration (not a bench change) does not support that reading. It set DP and DN together in 11 of 289 samples, nearly all of them DP rising 115 to 118 ns after the CLK edge in steps of about 5 ns, at the close of the window. A race in the comparator at the fall of cclk is therefore not excluded and is the first thing to probe next, with the capture flag, the latch gate (shut) and the StrongARM outputs saved around that edge at ss_cold.
 
-Three more runs were made after this. A clean clock at the latch gate was tried by clearing the capture flag on the StrongARM clock instead of cclk, because the flag cleared on cclk rises while cclk is still falling, which is a hazard on shut. The dc bench at ss_cold with -0.5 FS then set DP and DN together in 9 of 290 clocks, so that change was dropped. In the failing clock of the kept design (about 107 ns after the CLK edge, at 61.15 us) DP and DN rose in the same time step, both comparators at once. The same deck cut to 66 us and saving only DP and DN ran that clock clean, so the failure depends on the step history and not on the circuit state alone. With the charge tolerance of the transient set to 1e-16 C, so that a flipping latch node of a few fF can no longer pass the truncation test unseen, the cut deck ran about ten times slower, which the CPU budget of a whole sign-off run cannot take, and it was stopped before it reached that clock. The cause is therefore still open.
+Three more runs were made after this. A clean clock at the latch gate was tried by clearing the capture flag on the StrongARM clock instead of cclk, because the flag cleared on cclk rises while cclk is still falling, which is a hazard on shut. The dc bench at ss_cold with -0.5 FS then set DP and DN together in 9 of 290 clocks, so that change was dropped. In the failing clock of the kept design (about 107 ns after the CLK edge, at 61.15 us) DP and DN rose in the same time step, both comparators at once. The same deck cut to 66 us and saving only DP and DN ran that clock clean, so the failure depends on the step history and not on the circuit state alone. With the charge tolerance of the transient set to 1e-16 C, so that a flipping latch node of a few fF can no longer pass the truncation test unseen, the cut deck took twice as many time points (5266 against 2712) and ran the 61.15 us clock clean, but at 22.1 us, about 133 ns after the CLK edge, it took DN to 0.85 V while DP was high, in a clock that the cut deck without it ran clean. A tighter charge tolerance therefore moves the overlaps and does not remove them. The cause is therefore still open.
 
 In a mismatch sweep of the design before the long window (short window, resized StrongARM), the dc bench at tt with -0.5 FS set DP and DN together in samples 3, 4 and 6 of 8 (1 or 2 of 290 clocks each), so the short window does not pass either.
 
