@@ -23,9 +23,9 @@ ccclk cclk 0 0.1p
 
 .control
 set num_threads=1
-save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(cclk)
+save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
 tran 0.05n 10.5u 0 2n
-linearize v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(cclk)
+linearize v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
 
 * EVERY OUTPUT OFF
 * Counting the samples in which every output of both phases is off gives the gap
@@ -36,7 +36,6 @@ let off2 = (v(ph2) lt half) * (v(ph2e) lt half) * (v(ph2b) gt half) * (v(ph2eb) 
 let bothoff = off1 * off2
 let early1 = (v(ph1e) lt half) * (v(ph1) gt half)
 let early2 = (v(ph2e) lt half) * (v(ph2) gt half)
-let listening = (v(cclk) gt half) * (v(ph1) gt half)
 
 * WINDOWS
 * Phase 1 starts at the clock edge near 8.0 us and ends near 9.96 us.
@@ -56,10 +55,8 @@ let early_ns = early_rise * 1e9
 if early_fall lt early_rise
   let early_ns = early_fall * 1e9
 end
-let window_ns = mean(listening[fall_a, fall_b]) * (fall_b - fall_a + 1) * step * 1e9
 print gap_ns
 print early_ns
-print window_ns
 
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt

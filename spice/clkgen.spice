@@ -84,21 +84,12 @@ xen2_gate_inv en2gb en2g vddd vss clkgen_inv
 * PHASE 1 REQUEST
 xreq1 clki en1g ok1 req1b vddd vss clkgen_nand3
 xreq1_inv req1b early1 vddd vss clkgen_inv wn=0.84 wp=2
-xearly1 early1 early1b vddd vss clkgen_inv wn=0.84 wp=2
-
-* COMPARATOR WINDOW DELAY
-* Four pairs of 100 fF hold the window open for tens of ns at every corner, so a comparator
-* that starts close to its threshold still decides while the sum is on its inputs.
-xwindow_delay1 early1 window1 vddd vss clkgen_delay cap=100
-xwindow_delay2 window1 window2 vddd vss clkgen_delay cap=100
-xwindow_delay3 window2 window3 vddd vss clkgen_delay cap=100
-xwindow_delay4 window3 early1w vddd vss clkgen_delay cap=100
-
-* LATE PHASE 1
-* The late phase 1 falls one more delay after the window closes, so the summing bottom plates
-* hold the sum until the comparator latches have stopped listening.
-xlate1_delay early1w early1d vddd vss clkgen_delay cap=40
+* The late phase 1 is held twice as long as the comparator window below, so the summing
+* inputs stay still until the comparators are back in reset.
+xlate1_delay early1 early1d vddd vss clkgen_delay cap=40
 xlate1 early1 early1d late1b vddd vss clkgen_nor2
+xwindow_delay early1 early1w vddd vss clkgen_delay cap=20
+xearly1 early1 early1b vddd vss clkgen_inv wn=0.84 wp=2
 
 * PHASE 2 REQUEST
 xreq2 clkb en2g ok2 req2b vddd vss clkgen_nand3
@@ -117,11 +108,10 @@ xgap2a ph2_low gap2 vddd vss clkgen_delay cap=100
 xgap2b gap2 ok1 vddd vss clkgen_delay cap=100
 
 * COMPARATOR CLOCK
-* cclk rises with the fall of the early phase 1, a few gates after the CLK edge, where the
-* clock edge keeps the simulator on fine steps while the StrongARM regenerates. It falls
-* before the late phase 1 opens the summing bottom plates. A comparator whose latch still
-* listened when the inputs moved was flipped after its decision and could set DP and DN
-* together.
+* cclk is high for a few ns after the early phase 1 falls, and falls again before the late
+* phase 1 opens the summing bottom plates, so the comparators decide and are back in reset
+* before the summing inputs move. A comparator still in evaluation or in its reset edge when
+* the inputs moved was flipped after its decision and could set DP and DN together.
 * en2d holds cclk off on the first clock after run rises until ph1e is high, so no
 * runt pulse is made when the comparators start. early1 enters the last gate itself, so the
 * start of phase 1 forces cclk low at once. Taken through an inverter and a second gate, it

@@ -27,12 +27,12 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | cadtrilevel | spice/cadtrilevel.spice | top level, wiring only |
 | integ1 | spice/integ1.spice, scripts/integ1_layout.py | ota1, Cs1 = Cd1 = 2 pF, Ci1 = 4 pF per side as 0.5 pF MIM units, bottom-plate sampling, tri-level DAC switches, reset; drawn as one leaf cell |
 | integ2 | spice/integ2.spice | ota2, Cs2 = 0.25 pF, Ci2 = 0.5 pF per side, reset |
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB (ota2 preset and refreshed from a replica of its half-circuit) |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB preset and refreshed from a replica of the half-circuit |
 | bias | spice/bias.spice | IBIAS diode behind a series switch, bias voltages, power-down clamps |
 | ffsum | spice/ffsum.spice | passive summing array, weights 1 : 1.56 : 0.92 : 0.5 (u, x1, x2, threshold) |
-| comp | spice/comp.spice | StrongARM comparator with SR latch, cleared in reset |
+| comp | spice/comp.spice | StrongARM comparator with SR latch, which listens until it holds the decision or the window closes, cleared in reset |
 | dacdrv | spice/dacdrv.spice | REFP, REFN or VCM select for the Cd1 bottom plates, DP and DN interlocked |
-| clkgen | spice/clkgen.spice | non-overlapping phases, early phases, comparator clock |
+| clkgen | spice/clkgen.spice | non-overlapping phases, early phases, comparator window of 33 to 122 ns with the summing inputs held through it |
 | rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates |
 | tgate, tgate_small, nswitch, pswitch | spice/*.spice | switches (lvt transmission gates on every mid-rail node) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
@@ -85,7 +85,7 @@ Runs of this commit's design with integ1 extracted, each by `signoff sim` at the
 
 ## Layout
 
-The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klayout.db), 605 by 107 um. The OTA input pair is 48 fingers in common centroid, the folding sources and sinks are interdigitated, and Cs1, Cd1 and Ci1 are 32 MIM units of 0.5 pF in a common-centroid array ringed by 40 dummy units. `make layout` writes build/gds/integ1.gds, which is never committed. signoff/integ1.toml judges it (DRC in KLayout and Magic, LVS, extraction, and the ota1 gain on the extracted netlist), and every bench of signoff/cadtrilevel.toml that holds integ1 simulates the extracted netlist. The planted layout fault swaps half the fingers of each input device to the other virtual ground and is caught by LVS. Details are in doc/notes/integ1-layout.md.
+The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klayout.db), 638 by 110 um. The OTA input pair is 48 fingers in common centroid, the folding sources and sinks are interdigitated, and Cs1, Cd1 and Ci1 are 32 MIM units of 0.5 pF in a common-centroid array ringed by 40 dummy units. The CMFB node of ota1 runs between the two outputs with a ground shield outside each, so it couples equally to both and not to the DAC plates. `make layout` writes build/gds/integ1.gds, which is never committed. signoff/integ1.toml judges it (DRC in KLayout and Magic, LVS, extraction, and the ota1 gain on the extracted netlist), and every bench of signoff/cadtrilevel.toml that holds integ1 simulates the extracted netlist. The planted layout fault swaps half the fingers of each input device to the other virtual ground and is caught by LVS. Details are in doc/notes/integ1-layout.md.
 
 ![integ1 layout](doc/integ1_layout.png)
 
@@ -103,4 +103,4 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md.
+Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

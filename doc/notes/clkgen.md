@@ -17,7 +17,7 @@ The clock generator (spice/clkgen.spice) makes the two non-overlapping phases, t
 
 Each phase is requested by a NAND of its clock level, its enable and a non-overlap signal. The early output follows the request, and the late output is the OR of the request and a copy delayed by a slow inverter pair, so it rises with the early one and falls a few ns after it. The non-overlap signal is taken from the loaded late output of the other phase through two slow inverter pairs, so the gap includes the fall time of that output. Each true output and its complement are driven from the same node, the true side through a pass gate that matches the delay of the inverter on the complement side.
 
-cclk rises when the early phase 1 ends and falls after four slow stages of its own, so the comparators get a window of tens of ns. The late phase 1 falls one more delay after cclk, so the summing bottom plates hold the sum for the whole window. Phase 2 follows the late phase 1 after the usual gap. The edge times are given in the note on the long comparator window.
+cclk rises when the early phase 1 ends and falls when the late phase 1 ends, a window about as long as the early-to-late delay (early_ns of the clkgen bench, schematic: 2.85 ns at ff_hot, 4.45 ns at tt, 8.65 ns at ss_cold). The comparators therefore fire while the integrator outputs are held, and are back in reset before the summing nodes are reset in phase 2 or move again in phase 1.
 
 ## Starting and stopping
 
@@ -25,10 +25,10 @@ run is sampled at the falling edge of CLK into the phase 1 enable, and that enab
 
 ## Results
 
-| corner | gap_ns | early_ns | window_ns | cpu_s |
-|---|---|---|---|---|
-| tt | 15.35 | 4.45 | 54.05 | 5.7 |
-| ss_cold | 24.15 | 8.75 | 120.1 | 5.2 |
-| ff_hot | 11.1 | 2.85 | 33.1 | 5.9 |
+| corner | gap_ns | early_ns | cpu_s |
+|---|---|---|---|
+| tt | 15.35 | 4.45 | 4.6 |
+| ss_cold | 24.15 | 8.65 | 4.1 |
+| ff_hot | 12.05 | 2.85 | 4.8 |
 
-These are schematic figures from benches/clkgen.sp (`signoff sim signoff/cadtrilevel.toml clkgen --corner C`). early_ns is the smaller of the two early-to-late delays, which is now the phase 2 one. window_ns is the time for which cclk and the late phase 1 are both high.
+These are schematic figures from benches/clkgen.sp.

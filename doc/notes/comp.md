@@ -5,14 +5,14 @@ The comparator (spice/comp.spice) is a StrongARM latch with lvt NMOS inputs, fol
 | port | dir | description |
 |---|---|---|
 | inp, inn | in | summing-node top plates, 0.9 V common mode (0.65 to 1.15 V) |
-| clk | in | cclk from the clock generator, high evaluates, 34 to 125 ns wide |
+| clk | in | cclk from the clock generator, high evaluates, a few ns wide |
 | clr | in | high forces q low and holds it |
 | q | out | 1 when inp was above inn at the last rising edge of clk, 50 fF |
 | vdda, vss | supply | |
 
 ## Operation
 
-While clk is low the four internal nodes of the latch are precharged to vdda and the stacked tail is off, so no current flows. When clk rises the input pair discharges its two drains at rates set by the input difference, and the cross-coupled pair regenerates. The losing side of the latch pulls one of the two inverter chains, which sets or resets the SR latch. The second inverter on each side keeps the state of the SR latch from loading the StrongARM outputs unequally. clr enters the reset side of the SR latch, so it overrides a decision taken while the integrators are still held in reset. The StrongARM runs on a NAND of the inverted clk and a slow copy of it, so it starts one gate after clk rises and resets 5 to 10 ns after clk falls. The SR latch inputs are gated by shut, which is high while clk is low and also once the SR latch holds the StrongARM decision. The latch therefore listens from the rise of clk until it has followed a decision or clk falls, and never while the StrongARM resets (see the notes on the comparator reset edge and on the long comparator window).
+While clk is low the four internal nodes of the latch are precharged to vdda and the stacked tail is off, so no current flows. When clk rises the input pair discharges its two drains at rates set by the input difference, and the cross-coupled pair regenerates. The losing side of the latch pulls one of the two inverter chains, which sets or resets the SR latch. The second inverter on each side keeps the state of the SR latch from loading the StrongARM outputs unequally. clr enters the reset side of the SR latch, so it overrides a decision taken while the integrators are still held in reset. The StrongARM runs on a copy of clk two gates late, and the set and reset inputs of the SR latch are gated by clk itself, so the latch stops listening before the StrongARM starts its reset (see comp-reset-edge.md).
 
 The StrongARM devices are standard-threshold PMOS because they have no drain voltage across them while clk is low. The PMOS devices of the inverters, the SR latch and the output buffer are hvt to keep the idle leakage low.
 
@@ -24,6 +24,6 @@ The StrongARM devices are standard-threshold PMOS because they have no drain vol
 | ss_cold | 1.49 | 3.55 | 1.29 | 6.1 |
 | ff_hot | 0.74 | 1.29 | 0.60 | 6.4 |
 
-These figures were taken before the clock delay was added. With it, the comp bench gives t_decide_ns of 1.15 at tt, 1.87 at ss_cold and 0.96 at ff_hot (schematic, signoff sim), the other columns were not run again. With the long window and its StrongARM clock NAND, the comp bench gives 1.22 at tt, 1.96 at ss_cold and 1.03 at ff_hot (schematic, signoff sim).
+These figures were taken before the clock delay was added. With it, the comp bench gives t_decide_ns of 1.15 at tt, 1.87 at ss_cold and 0.96 at ff_hot (schematic, signoff sim), the other columns were not run again. With the StrongARM resized for offset (pair 8/0.9, cross-coupled devices 4/0.15) the same bench gives 1.24, 1.92 and 1.06 ns.
 
 Every case gives `sign_ok = 1` for +1 mV followed by -1 mV. The supply current with clk low is 0.8 nA at ff_hot. These are schematic figures. The offset over mismatch is given in the comparator offset record, and the testbench that measures it in the note Comparator offset bench.
