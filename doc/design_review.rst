@@ -110,21 +110,19 @@ yet, the case stands in ``signoff/pending`` under its own key.
        289 clocks. A delta-sigma loop puts the comparator input near its threshold every few
        clocks, so a late decision is routine.
      - blocks dc_mean at ss_cold
-     - cclk opens with the fall of the early phase 1, close to the CLK edge, and closes after
-       four slow delay stages, so the window is 33, 55 and 122 ns at ff_hot, tt and ss_cold. The
-       late phase 1 holds the summing bottom plates until after it. The SR latch gate shuts
-       once the latch holds the decision, and the StrongARM resets 5 to 10 ns after the gate.
-       The dc bench at ss_cold with -0.5 FS still sets DP and DN together in 4 of 290 clocks,
-       in single time steps near the window close, and stays pending with its runs in the
-       long-window note.
-     - Row ``comp_window_margin`` on the comp bench with the real clock generator: 32, 54 and
-       119 ns at ff_hot, tt and ss_cold (schematic). dc bench at ss_cold -0.5 FS, pending.
+     - Not fixed. Four forms of a longer window failed. The last one (cclk closing after four
+       slow delay stages, 33 to 122 ns, the late phase 1 held past it, a capture flag shutting
+       the latch gate) met the window row on the comp bench with 32 to 119 ns of margin, but in
+       the clean-clone run of commit 45f0760 the top-level benches set DP and DN together at
+       tt, ss_cold and ff_hot and the wake rows missed, so it was taken out.
+     - dc bench at ss_cold -0.5 FS and a comp bench row for the window minus the decision time
+       at 0.1 mV, both pending (long comparator window note).
    * - 13
      - The comp_decision row allows 5 ns while the window at ff_hot is 2.2 ns, so it can pass on
        a comparator that loses its decision.
      - costs margin
      - comp_decision stays as it is. The window row of the previous finding replaces the gap.
-     - Row ``comp_window_margin``, at least 5 ns at every corner.
+     - Pending with that row.
    * - 14
      - Wake-up margin. At ff_hot READY came 3.9 us before the integrators settled, because ota2's
        output common mode stepped by 23 mV at reset release. At ss_cold they settled only
@@ -221,14 +219,14 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - Extraction of ``signoff run signoff/integ1.toml``, and the ``wake`` and ``ota1`` benches
        on the extracted netlist (doc/notes/integ1-layout-cmc.md).
    * - 25
-     - The long window is a change of the clock phases. One reviewer read only the specification
+     - The long window of finding 12 was a change of the clock phases. One reviewer read only the specification
        and the new timing. Phase 2 now starts 34, 56 and 122 ns later at ff_hot, tt and
        ss_cold, so the integrators lose up to 6% of their settling time, and the slowest delay
        corner may lie between the sign-off corners. The model must take the phase 2 width of
        each corner. The minimum CLK low time grows to about 164 ns plus settling.
      - costs margin
-     - The start of phase 1 is unchanged by construction, because the late phase 1 rises with
-       the early one and only its fall is delayed. Settling in the shorter phase 2 is covered
-       by the benches that run the real clock generator.
+     - The start of phase 1 was unchanged by construction, because the late phase 1 rises with
+       the early one and only its fall is delayed. The change was taken out (finding 12), and
+       a later window must answer these points again.
      - ``integ1_step``, ``dc`` and ``sine`` benches at every corner, ``clkgen`` bench (window
-       and gap). The crossings and the model's phase 2 width are still open.
+       and gap), the crossings, and the model's phase 2 width.
