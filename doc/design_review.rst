@@ -175,7 +175,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        the clocked outputs sit within 6 mV of vcm. A quarter-width replica could not track over
        the corners. The replica adds 5.5 uA.
      - ``wake`` bench on the extracted integ1 at every corner and both ENABLE phases. READY
-       came 7.8 to 11.7 us after both integrators settled, in single ``signoff sim`` runs.
+       came 7.8 to 11.7 us after both integrators settled in single ``signoff sim`` runs, but
+       the clean-clone run of commit e6af246 missed at tt and at ss_cold with ENABLE at 0.48,
+       after the StrongARM resize and the cmc route, so the rows are pending again.
    * - 20
      - Schematic against layout. ota1's sinks and control devices were written as single wide
        devices and drawn as 7.75 um and 1.6 um fingers, whose narrow-width shift differs. The

@@ -54,34 +54,33 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-The table below still holds the figures of the first cut: schematic figures, before integ1 was drawn, from one full `signoff run` of commit 4b48110 on a clean clone (CI run, the same figures as the run of 59735b4), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Worst means worst over the corners that the row covers.
+Figures from the clean-clone CI run of commit e6af246 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | 0.015% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.027% FS | ff_hot | met |
-| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | -0.30% FS | ss_cold, +0.5 FS | not measured at ss_cold, -0.5 FS (pending) |
-| first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.06 mV | tt | met (stretch 3 mV missed) |
-| ota1 DC gain (ota1_gain) | 66 dB at least | 72.8 dB | ff_hot | met on the schematic, extracted figure pending |
-| ota1 / ota2 phase margin | 60° at least | 87.5° / 87.4° | ff_hot | met |
-| ota1 / ota2 CM loop phase margin | 45° at least | 88.6° / 88.6° | ss_cold | met |
-| ENABLE to READY and settled (wake) | 20 us | 21.4 us | ff_hot | missed (pending), 17.5 us at tt and ss_cold |
-| VDDA current in power-down (pd_current) | 500 nA | 1.5 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 71.8 uW | tt | met |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | 0.0036% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.0132% FS | ff_hot | not measured at ss_cold (pending) |
+| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0242% FS | ff_hot, -0.5 FS | not measured at ss_cold (pending) |
+| first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
+| ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
+| ota1 / ota2 phase margin | 60° at least | 84.7° / 87.4° | ff_hot | met |
+| ota1 / ota2 CM loop phase margin | 45° at least | 86.8° / 88.6° | tt / ss_cold | met |
+| ENABLE to READY and settled (wake) | 20 us | 25.3 us | tt | missed at tt (pending), 17.5 us at ff_hot |
+| VDDA current in power-down (pd_current) | 500 nA | 1.55 nA | ff_hot | met |
+| active power (active_power) | 300 uW | 87.4 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
-| x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.26% FS | ss_cold | met |
-| READY minus settled (project row) | 0 us at least | -3.9 us | ff_hot | missed (pending) |
-| comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
+| x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.037% FS | ff_hot | met |
+| READY minus settled (project row) | 0 us at least | -7.8 us | tt | missed at tt and ss_cold (pending) |
+| comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 10.8 mV | tt | met |
+| comparator decision for 1 mV (project row) | 5 ns | 1.92 ns | ss_cold | met |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run took 1371 s of wall time on 8 cores, planted faults included. Each top-level transient of 1.1 to 1.3 ms took 12 to 14 CPU minutes.
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1019 s of wall time on 8 cores, and its benches took 101.7 CPU minutes, over the budget of 90 (pending): the six dc runs took 53 minutes and the three sine runs 27. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
-The plot (`make demo`, here drawn from the sine run of the signoff run above) shows the first 320 codes after READY and their sinc3 output against the input.
-
-Runs of this commit's design with integ1 extracted, each by `signoff sim` at the corners named: the sine amplitude error is -0.0014% FS at tt, 0.008% FS at ss_cold and -0.0125% FS at ff_hot. The ota1 DC gain on the extracted integ1 is 74.2, 73.4 and 71.9 dB at tt, ss_cold and ff_hot (`signoff run signoff/integ1.toml`, SIGNOFF PASS). The wake row misses at ff_hot with the extracted integ1 (21.4 us, see Known limits). A clean-clone CI run of commit 2986226 measured dc_mean at every corner and both signs within the limit (extracted integ1) and took 915 s of wall time on 8 cores, with 84.3 CPU minutes in the benches. It failed on the wake rows, which now stand in signoff/pending. The table is not renewed yet.
+The plot (`make demo`, drawn from a sine run of the first cut) shows the first 320 codes after READY and their sinc3 output against the input.
 
 ## Layout
 
@@ -91,10 +90,11 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- With the extracted integ1 the wake row misses at every corner (21.4 us against 20 us, clean-clone CI run of commit 2986226). ota1's output common mode sits 36 mV from its final value during reset, and the first virtual grounds step by 17.6 mV at release, so integ1 settles one clock after READY. On the schematic, with ota2 preset from its replica reference, the integrators settled 7.8 to 11.7 us before READY.
-- The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold with -0.5 FS, DP and DN were both high in 2 of 289 clocks, so dc_mean is not measured there. Two repairs with a longer window failed (doc/notes/comp-long-window.md), and the row stands in signoff/pending.
+- The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold the top-level benches set DP and DN together in 2 to 5 of about 300 clocks, so dc_mean and the sine row are not measured there, and 3 of 8 mismatch samples at tt did the same. Four forms of a longer window failed, the last of them after it met its own comp bench row (doc/notes/comp-long-window.md).
+- The wake rows miss at tt (25.3 us, integrators settled 7.8 us after READY) and at ss_cold with ENABLE at phase 0.48. ota1's CMFB is preset from a replica of its half-circuit, but the integrator common modes at release sit at the edge of the 10 mV settling band, so the trim that met the rows in single runs no longer does. The change that moved them was not isolated: the StrongARM resize was merged after the last passing wake run at tt.
 - The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
-- The DC sweep over 8 mismatch samples (`make mismatch`) and the comparator offset over 30 samples have not been run yet.
+- Comparator decisions on inputs of a few mV depend on the time step (doc/notes/comp-offset.md). The top-level decks do not hold the 0.02 ns step of the offset bench.
+- The DC sweep over mismatch ran at -0.5 FS only (doc/mismatch.md), and doc/crossings.md predates the ota1 replica, the cmc route and the StrongARM resize.
 - For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
 
 ## Use
