@@ -1,7 +1,3 @@
-## Status
-
-The long window below was merged once and taken out again, and the design stands with the short window. The clean-clone CI run of the merged design (commit 45f0760, extracted integ1) set DP and DN together in the sine bench at ss_cold (4 of 322 clocks) and ff_hot (1 of 322), and in the dc bench at ss_cold at both signs (7 and 6 of 290) and at tt with -0.5 FS (1 of 290). The wake rows also missed at tt and ff_hot (settled 3.9 us after READY with ENABLE at phase 0.48), where the same layout with the short window had met them at tt with 7.8 us to spare in a single `signoff sim` run. That cause was not found before the change was taken out.
-
 # Long comparator window
 
 We give the comparators a window of tens of ns in which the sum stays on their inputs and the SR latch listens. cclk still rises a few gates after the CLK falling edge, where the clock edge keeps the simulator on fine steps, so an ordinary decision is over within 2.5 ns of that edge. It now falls after four slow stages of 100 fF, and the late phase 1 falls one stage of 40 fF later, so the summing bottom plates hold the sum until the latches have stopped listening. The summing arrays themselves are unchanged.
@@ -72,3 +68,7 @@ In a mismatch sweep of the design before the long window (short window, resized 
 The old short window kept every comparator clock event within a few ns of the CLK edge, where the clock source forces fine steps. A window of tens of ns needs an edge tens of ns after the CLK edge, and none of the forms tried so far passes the dc bench at ss_cold.
 
 A mismatch bench for the comparator offset found the decisions of a small input depend on the step size: with a 0.1 ns limit the sign was inverted from -5 to +5 mV, and with 0.05 ns, 0.01 ns or 1 ns it was monotonic with a trip point within 5 uV of zero (schematic, tt).
+
+## Status
+
+The long window above was merged once and taken out again, and the design stands with the short window. The clean-clone CI run of the merged design (commit 45f0760, extracted integ1) set DP and DN together in the sine bench at ss_cold (4 of 322 clocks) and ff_hot (1 of 322), and in the dc bench at ss_cold at both signs (7 and 6 of 290) and at tt with -0.5 FS (1 of 290). The wake rows also missed at tt and ff_hot (settled 3.9 us after READY with ENABLE at phase 0.48), where the same layout with the short window had met them at tt with 7.8 us to spare in a single `signoff sim` run. That cause was not found before the change was taken out.
