@@ -71,4 +71,4 @@ A mismatch bench for the comparator offset found the decisions of a small input 
 
 ## Status
 
-The long window above was merged once and taken out again, and the design stands with the short window. The clean-clone CI run of the merged design (commit 45f0760, extracted integ1) set DP and DN together in the sine bench at ss_cold (4 of 322 clocks) and ff_hot (1 of 322), and in the dc bench at ss_cold at both signs (7 and 6 of 290) and at tt with -0.5 FS (1 of 290). The wake rows also missed at tt and ff_hot (settled 3.9 us after READY with ENABLE at phase 0.48), where the same layout with the short window had met them at tt with 7.8 us to spare in a single `signoff sim` run. That cause was not found before the change was taken out.
+The long window above was merged once and taken out again, and the design stands with the short window. The clean-clone CI run of the merged design (commit 45f0760, extracted integ1) set DP and DN together in the sine bench at ss_cold (4 of 322 clocks) and ff_hot (1 of 322), and in the dc bench at ss_cold at both signs (7 and 6 of 290) and at tt with -0.5 FS (1 of 290). The wake rows also missed at tt and ff_hot (settled 3.9 us after READY with ENABLE at phase 0.48), where the same layout with the short window had met them at tt with 7.8 us to spare in a single `signoff sim` run. That cause was not found before the change was taken out. The clean-clone run of the short-window design that followed (commit e6af246) missed the wake rows at tt too, and set DP and DN together at ss_cold in the dc bench at both signs and in the sine bench, so neither fault comes from the long window alone.
