@@ -191,9 +191,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        give sigma 5.7 mV over 30 samples, so |mean| + 3 sigma is 19.0 mV against the 15 mV
        budget of the comparator.
      - costs margin
-     - The input pair, which gave most of the offset, is 8/0.9 and the cross-coupled devices
-       4/0.15. |mean| + 3 sigma is 10.8 mV (schematic), and the 1 mV decision at ss_cold
-       stays at 1.9 ns.
+     - Not fixed. A pair of 8/0.9 with cross-coupled devices of 4/0.15 gave 10.8 mV
+       (schematic), but it moved the wake rows out at tt and ss_cold, so it was taken
+       out. The input pair gives most of the offset.
      - ``comp_offset`` bench over 30 fixed-seed samples at tt, rows ``comp_offset`` and
        ``comp_offset_monotonic``, and ``make comp-offset`` for the record.
    * - 22

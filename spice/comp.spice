@@ -17,15 +17,14 @@ xclk_late_n clk_late clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * The tail is a stack of two devices because the lvt pair is on while clk is low.
 xtail tail clk_late tail_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtail_stack tail_stack clk_late vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* The input pair sets most of the offset, so it has three times the area of the 4/0.6 pair
-* that missed the offset budget. It stays long, because an 8/0.3 pair outran the cross-coupled
-* devices at ff_hot with 1.15 V common mode and gave every decision the wrong sign.
-xinput_a fall_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_b fall_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcross_na out_a out_b fall_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_nb out_b out_a fall_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_pa out_a out_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_pb out_b out_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair is long and narrow. A 8/0.3 pair outran the cross-coupled devices at ff_hot
+* with 1.15 V common mode and gave every decision the wrong sign.
+xinput_a fall_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_b fall_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_na out_a out_b fall_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_nb out_b out_a fall_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_pa out_a out_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_pb out_b out_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET
 * The internal nodes are precharged as well as the outputs, so no memory of the last

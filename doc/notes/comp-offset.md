@@ -95,3 +95,7 @@ The capacitance seen at inp was taken from a 1 MHz AC run at tt with both inputs
 | 8/1.2 | 15.6 | 76.5 |
 
 The summing array holds about 400 fF per side (100 fF unit), so the comparator adds about 8 fF while the sum settles and about 38 fF after the decision. This load attenuates the signal and the threshold charge alike, so it does not move the thresholds, but the comparator offset referred to the summing-array inputs grows by about 2%. Kickback onto the summing nodes was not measured, and the top-level benches were not run with the new sizes.
+
+## Resize taken out
+
+The resized StrongARM (8/0.9 pair, 4/0.15 cross-coupled devices) met the budget but moved the wake rows. Its input capacitance is about three times larger (see above), which is the likely path through the summing arrays, but that was not isolated. The wake bench at tt with ENABLE at phase 0.48 gave READY minus settled of -7.791 us with the resized comparator and 7.834 us with the earlier one, everything else equal (`signoff sim signoff/cadtrilevel.toml wake`, extracted integ1). The earlier one also met both wake rows at ss_cold and tt at both phases. The comparator is back at 4/0.6 and 2/0.15, the offset row stands at 19.0 mV in the pending list, and a resize that keeps the wake rows is the next step.

@@ -24,6 +24,6 @@ The StrongARM devices are standard-threshold PMOS because they have no drain vol
 | ss_cold | 1.49 | 3.55 | 1.29 | 6.1 |
 | ff_hot | 0.74 | 1.29 | 0.60 | 6.4 |
 
-These figures were taken before the clock delay was added. With it, the comp bench gives t_decide_ns of 1.15 at tt, 1.87 at ss_cold and 0.96 at ff_hot (schematic, signoff sim), the other columns were not run again. With the StrongARM resized for offset (pair 8/0.9, cross-coupled devices 4/0.15) the same bench gives 1.24, 1.92 and 1.06 ns.
+These figures were taken before the clock delay was added. With it, the comp bench gives t_decide_ns of 1.15 at tt, 1.87 at ss_cold and 0.96 at ff_hot (schematic, signoff sim), the other columns were not run again.
 
 Every case gives `sign_ok = 1` for +1 mV followed by -1 mV. The supply current with clk low is 0.8 nA at ff_hot. These are schematic figures. The offset over mismatch is given in the comparator offset record, and the testbench that measures it in the note Comparator offset bench.
