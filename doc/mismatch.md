@@ -1,6 +1,6 @@
 # DC error over mismatch
 
-The dc bench at tt over 8 fixed-seed mismatch samples (integ1 extracted, other cells schematic). This record holds the -0.5 FS half of one `make mismatch` run of commit 3893b3c, whose circuits are those of the present design. The run was stopped before it reached +0.5 FS, so the table is typed from the lines that the sweep printed and not written by the script. The next `make mismatch` run replaces it.
+The dc bench at tt over 8 fixed-seed mismatch samples (integ1 extracted, other cells schematic). This record holds the -0.5 FS half of one `make mismatch` run of commit 3893b3c, whose circuits are those of the present design except the StrongARM, which was then resized for offset (8/0.9 and 4/0.15) and has since gone back to 4/0.6 and 2/0.15. The run was stopped before it reached +0.5 FS, so the table is typed from the lines that the sweep printed and not written by the script. The next `make mismatch` run replaces it.
 
 | dc_fs | sample | error (% FS) | x1 peak (V) | CPU (s) |
 |---|---|---|---|---|
