@@ -176,8 +176,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        the corners. The replica adds 5.5 uA.
      - ``wake`` bench on the extracted integ1 at every corner and both ENABLE phases. READY
        came 7.8 to 11.7 us after both integrators settled in single ``signoff sim`` runs, but
-       the clean-clone run of commit e6af246 missed at tt and at ss_cold with ENABLE at 0.48,
-       after the StrongARM resize and the cmc route, so the rows are pending again.
+       the clean-clone run of commit e6af246 missed at tt and at ss_cold with ENABLE at 0.48.
+       The StrongARM resize of finding 21 caused it: with the earlier comparator the same bench
+       met both rows at every corner and both phases (7.8 to 11.7 us).
    * - 20
      - Schematic against layout. ota1's sinks and control devices were written as single wide
        devices and drawn as 7.75 um and 1.6 um fingers, whose narrow-width shift differs. The

@@ -91,10 +91,10 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 ## Known limits
 
 - The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold the top-level benches set DP and DN together in 2 to 5 of about 300 clocks, so dc_mean and the sine row are not measured there, and 3 of 8 mismatch samples at tt did the same. Four forms of a longer window failed, the last of them after it met its own comp bench row (doc/notes/comp-long-window.md).
-- The wake rows miss at tt (25.3 us, integrators settled 7.8 us after READY) and at ss_cold with ENABLE at phase 0.48. ota1's CMFB is preset from a replica of its half-circuit, but the integrator common modes at release sit at the edge of the 10 mV settling band, so the trim that met the rows in single runs no longer does. The change that moved them was not isolated: the StrongARM resize was merged after the last passing wake run at tt.
+- The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but moved the wake rows out at tt and ss_cold, and was taken out (doc/notes/comp-offset.md).
 - The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
 - Comparator decisions on inputs of a few mV depend on the time step (doc/notes/comp-offset.md). The top-level decks do not hold the 0.02 ns step of the offset bench.
-- The DC sweep over mismatch ran at -0.5 FS only (doc/mismatch.md), and doc/crossings.md predates the ota1 replica, the cmc route and the StrongARM resize.
+- The DC sweep over mismatch ran at -0.5 FS only, with the larger StrongARM (doc/mismatch.md), and doc/crossings.md predates the ota1 replica and the cmc route.
 - For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
 
 ## Use
