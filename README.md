@@ -54,29 +54,29 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit e6af246 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
+Figures from the clean-clone CI run of commit 4c682eb (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | 0.0036% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.0132% FS | ff_hot | not measured at ss_cold (pending) |
-| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0242% FS | ff_hot, -0.5 FS | not measured at ss_cold (pending) |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | | tt | not measured (pending) |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.024% FS | ff_hot | not measured at tt and ss_cold (pending) |
+| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0242% FS | ff_hot, -0.5 FS | not measured at ss_cold -0.5 FS and tt +0.5 FS (pending) |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
 | ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
 | ota1 / ota2 phase margin | 60° at least | 84.7° / 87.4° | ff_hot | met |
 | ota1 / ota2 CM loop phase margin | 45° at least | 86.8° / 88.6° | tt / ss_cold | met |
-| ENABLE to READY and settled (wake) | 20 us | 25.3 us | tt | missed at tt (pending), 17.5 us at ff_hot |
-| VDDA current in power-down (pd_current) | 500 nA | 1.55 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 87.4 uW | tt | met |
+| ENABLE to READY and settled (wake) | 20 us | 17.5 us | every corner | met |
+| VDDA current in power-down (pd_current) | 500 nA | 1.53 nA | ff_hot | met |
+| active power (active_power) | 300 uW | 87.3 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
 | x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.037% FS | ff_hot | met |
-| READY minus settled (project row) | 0 us at least | -7.8 us | tt | missed at tt and ss_cold (pending) |
-| comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 10.8 mV | tt | met |
-| comparator decision for 1 mV (project row) | 5 ns | 1.92 ns | ss_cold | met |
+| READY minus settled (project row) | 0 us at least | 7.8 us | every corner, ENABLE at 0.48 | met |
+| comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 19.0 mV | tt | missed (pending) |
+| comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1019 s of wall time on 8 cores, and its benches took 101.7 CPU minutes, over the budget of 90 (pending): the six dc runs took 53 minutes and the three sine runs 27. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 830 s of wall time on 8 cores, and its benches took 81.6 CPU minutes, within the budget of 90: the six dc runs took 41 minutes and the three sine runs 22. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault). The run ended SIGNOFF FAIL only because function_typ was not yet in the pending list, which it is now.
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -90,7 +90,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. At ss_cold the top-level benches set DP and DN together in 2 to 5 of about 300 clocks, so dc_mean and the sine row are not measured there, and 3 of 8 mismatch samples at tt did the same. Four forms of a longer window failed, the last of them after it met its own comp bench row (doc/notes/comp-long-window.md).
+- The comparators must decide and their latches flip within a window of 2.2 ns at ff_hot to 7.9 ns at ss_cold. The top-level benches set DP and DN together in 1 of about 300 clocks in some runs at tt and ss_cold, so dc_mean and the sine rows are not measured there, and 3 of 8 mismatch samples at tt did the same. Four forms of a longer window failed, the last of them after it met its own comp bench row (doc/notes/comp-long-window.md).
 - The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but moved the wake rows out at tt and ss_cold, and was taken out (doc/notes/comp-offset.md).
 - The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
 - Comparator decisions on inputs of a few mV depend on the time step (doc/notes/comp-offset.md). The top-level decks do not hold the 0.02 ns step of the offset bench.
