@@ -142,6 +142,11 @@ def report(outcome, indent="    "):
         else:
             shown = ", ".join(f"{name} {value:g}" for name, value in run.figures.items())
             print(f"{indent}{run.name}: {shown}", flush=True)
+    report_rows(outcome, indent)
+
+
+def report_rows(outcome, indent="    "):
+    """Prints signoff's own row verdicts, and its last lines when its exit code is not zero."""
     for name, text in outcome.rows:
         print(f"{indent}row {name}, {text}", flush=True)
     if outcome.exit_code:
@@ -264,10 +269,7 @@ def comp_offset():
         seconds.append(figures.get("cpu_s", float("nan")))
         print(f"    sample {sample}: vos_mv {figures['vos_mv']:.4f}, cpu_s {seconds[-1]:g}", flush=True)
         table.append(f"| {sample} | {figures['vos_mv']:.4f} | yes | {seconds[-1]:.2f} |")
-    for name, text in outcome.rows:
-        print(f"    row {name}, {text}", flush=True)
-    if outcome.exit_code:
-        print(f"    signoff sim exited with {outcome.exit_code}:\n{outcome.tail}", flush=True)
+    report_rows(outcome)
 
     netlist = outcome.netlist or "netlist not reported by signoff sim"
     lines = ["# Comparator offset", "",
