@@ -76,7 +76,7 @@ Figures from the clean-clone CI run of commit 4c682eb (`signoff run signoff/cadt
 | comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 830 s of wall time on 8 cores, and its benches took 81.6 CPU minutes, within the budget of 90: the six dc runs took 41 minutes and the three sine runs 22. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault). The run ended SIGNOFF FAIL only because function_typ was not yet in the pending list, which it is now.
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 830 s of wall time on 8 cores and 81.6 CPU minutes of benches. The clean-clone CI run of commit 5a024f6, with the same circuits and decks and function_typ added to the pending list, gave the same figures and ended SIGNOFF OPEN with CI green, in 935 s and 90.8 CPU minutes, just over the budget of 90 (pending): the six dc runs took 41 to 48 minutes and the three sine runs 22 to 25. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
