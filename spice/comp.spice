@@ -1,7 +1,7 @@
 .subckt comp inp inn clk clr q vdda vss
 
 * CLOCK
-* The StrongARM runs on a copy of clk two gates late, and the SR latch inputs are gated by clk
+* The StrongARM runs on a copy of clk two gates late, and the code latch writers are gated by clk
 * itself, so the latch stops listening before the StrongARM starts its reset. At the reset
 * edge the high output dips while the cross-coupled pair shares charge with its discharged
 * drain node, and that dip set the latch after a clean decision.
@@ -42,7 +42,7 @@ xsense_pb reset out_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 a
 xsense_nb reset out_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ISOLATION
-* Two more inverters keep the state of the SR latch off the StrongARM outputs. With the
+* Two more inverters keep the state of the code latch off the StrongARM outputs. With the
 * latch driven directly, its state loaded out_a and out_b unequally and gave 1 to 3 mV
 * of hysteresis at 1.15 V common mode.
 xisolate_pa set_b set vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,19 +58,50 @@ xlate_pgb reset_late clkb reset_gate vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 xlate_nb reset_late reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlate_ngb reset_late clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SR LATCH
-* clr is a third input on the q side, so it overrides a decision taken while the
-* integrators are still held in reset.
-xkeep_p1 keep_m1 reset_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xkeep_p2 keep_m2 clr keep_m1 vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xkeep_p3 keep keep_b keep_m2 vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xkeep_n1 keep reset_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkeep_n2 keep clr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkeep_n3 keep keep_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkeepb_p1 keepb_m set_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkeepb_p2 keep_b keep keepb_m vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkeepb_n1 keep_b set_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkeepb_n2 keep_b keep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* CODE LATCH
+* keep is written by strong devices while the latch listens and held between decisions by a
+* keeper that can source or sink only 2 to 4 uA against 50 fF. A NOR latch of strong gates
+* flipped in the top-level benches when the simulator crossed the close of the window in one
+* step of 0.5 to 3 ns, with no cause in the circuit. Here keep can move by at most 0.09 V per ns of
+* step once the writers are off, so no step short of 10 ns takes it across the threshold (note
+* Code latch flips). clr cuts the set writer and pulls keep low itself, so it overrides a decision taken
+* while the integrators are still held in reset.
+xset_inv_p set_lateb set_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_inv_n set_lateb set_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_inv_p reset_lateb reset_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_inv_n reset_lateb reset_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Writers: three 4 um hvt PMOS in series and two 1.5 um NMOS, far stronger than the keeper.
+* Both are cut once the latch holds the decision (done below).
+xwrite_clr keep_m1 clr vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_held keep_m2 done keep_m1 vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_set keep set_lateb keep_m2 vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_reset keep reset_late keep_r vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwrite_open keep_r done_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwrite_cleared keep clr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Keeper: keep_b is a plain inverter of keep, and the long devices feed it back. 0.42/15 is the
+* longest NMOS and 0.42/4 the longest narrow hvt PMOS whose models pass their parameter checks
+* at ss_cold. They give 1.9 to 4.2 uA at tt, ss_cold and ff_hot.
+xsense_keep_p keep_b keep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_keep_n keep_b keep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkeeper_p keep keep_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkeeper_n keep keep_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Storage: 50 fF, so that the keeper needs at least 10 ns to move keep by a threshold.
+xstore keep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* CAPTURE FLAG
+* done rises once the output agrees with the StrongARM (set with keep_n low, or reset with q low)
+* and stays high until clk falls, so a StrongARM that flips after its decision is not heard.
+* In the top-level benches a held StrongARM flipped in a single step of 1.2 to 2.6 ns as the
+* clock generator began to close the window. done is cleared while clk is low and is held by
+* its own charge in between, so it too cannot be flipped by a step.
+xagree_set_a agree_s set_lateb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xagree_set_b done keep_n agree_s vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xagree_reset_a agree_r reset_lateb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xagree_reset_b done q agree_r vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdone_clear done clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_inv_p done_b done vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_inv_n done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdone_store done vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * OUTPUT BUFFER
 xbuf_p keep_n keep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -30,7 +30,7 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB preset and refreshed from a replica of the half-circuit |
 | bias | spice/bias.spice | IBIAS diode behind a series switch, bias voltages, power-down clamps |
 | ffsum | spice/ffsum.spice | passive summing array, weights 1 : 1.56 : 0.92 : 0.5 (u, x1, x2, threshold) |
-| comp | spice/comp.spice | StrongARM comparator with SR latch, cleared in reset |
+| comp | spice/comp.spice | StrongARM comparator with a charge-held code latch, cleared in reset |
 | dacdrv | spice/dacdrv.spice | REFP, REFN or VCM select for the Cd1 bottom plates, DP and DN interlocked |
 | clkgen | spice/clkgen.spice | non-overlapping phases, early phases, comparator clock |
 | rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates |
