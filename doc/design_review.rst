@@ -115,6 +115,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        the latch gate) met the window row on the comp bench with 32 to 119 ns of margin, but in
        the clean-clone run of commit 45f0760 the top-level benches set DP and DN together at
        tt, ss_cold and ff_hot and the wake rows missed, so it was taken out.
+       The stale codes and the DP and DN overlaps were code latch flips at simulator steps
+       across the window close (finding 26), which the charge-held code latch removes; the
+       window itself is still the short one.
      - dc bench at ss_cold -0.5 FS and a comp bench row for the window minus the decision time
        at 0.1 mV, both pending (long comparator window note).
    * - 13
@@ -194,7 +197,10 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - costs margin
      - Not fixed. A pair of 8/0.9 with cross-coupled devices of 4/0.15 gave 10.8 mV
        (schematic), but it moved the wake rows out at tt and ss_cold, so it was taken
-       out. The input pair gives most of the offset.
+       out. The input pair gives most of the offset. The wake bench split by signal puts the
+       cause in x2: its common mode rose by 24 mV over the first clocks and settled 21.5 us
+       after ENABLE at tt (phase 0.48), against 2 us with the 4/0.6 pair, both with the
+       charge-held code latch before its capture flag (comparator offset note).
      - ``comp_offset`` bench over 30 fixed-seed samples at tt, rows ``comp_offset`` and
        ``comp_offset_monotonic``, and ``make comp-offset`` for the record.
    * - 22
@@ -233,3 +239,17 @@ yet, the case stands in ``signoff/pending`` under its own key.
        a later window must answer these points again.
      - ``integ1_step``, ``dc`` and ``sine`` benches at every corner, ``clkgen`` bench (window
        and gap), the crossings, and the model's phase 2 width.
+   * - 26
+     - Code latch flips. In the dc runs at tt with +0.5 FS and at ss_cold with -0.5 FS, 3 and 6
+       codes were wrong for inputs of 10 to 287 mV: the StrongARM decided right and the NOR code
+       latch flipped at the window close, in one simulator step of 0.5 to 3 ns. Only two showed
+       as DP and DN together; the rest went into the windowed mean unseen. No tolerance or
+       integration method cured it, and with cclk held through phase 2 a held StrongARM flipped
+       at the rise of phase 2 instead.
+     - blocks dc_mean, function and function_typ; hides faults
+     - The code latch holds its state as charge (50 fF, keeper of 2 to 4 uA), so no step shorter
+       than 10 ns moves it across its threshold, and a capture flag shuts its writers once it
+       agrees with the StrongARM, so a StrongARM flipped later in the window is not heard.
+     - The six dc runs at the three corners with the comparator nodes saved, every code checked
+       against the sign of its input, and the three sine runs (note Code latch flips); ``dc`` and
+       ``sine`` rows.

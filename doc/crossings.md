@@ -4,6 +4,9 @@ Each block's shortest bench at slow and cold, and the block benches, the dc benc
 at the crossings of the specification's ranges that are not sign-off corners (schematic, or extracted
 where a cell is drawn, as `signoff sim` reports). Written by `make crossings`.
 
+A run is judged by the figures in its own log, and the rows that `signoff sim` judged from
+them are listed after the figures. A run with no folder, no log or no figure is a failure.
+
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
 | ss_cold | ss | 1.62 V | -40 C | high |
@@ -13,40 +16,46 @@ where a cell is drawn, as `signoff sim` reports). Written by `make crossings`.
 
 | bench | crossing | run | figures |
 |---|---|---|---|
-| switch | ss_cold | ss_cold | ron_kohm 3.34712, ron_small_kohm 16.511 |
-| switch | ff_hot_lowv | ff_hot_lowv | ron_kohm 1.04732, ron_small_kohm 4.27743 |
-| switch | ss_cold_rclow | ss_cold_rclow | ron_kohm 3.34712, ron_small_kohm 16.511 |
-| switch | ff_hot_rchigh | ff_hot_rchigh | ron_kohm 0.792115, ron_small_kohm 2.82237 |
-| ota1 | ss_cold | ss_cold | gain_db 73.4218, pm_deg 90.8498, cm_pm_deg 87.5415, idd_ua 27.9085, ugf_mhz 2.35317, cm_ugf_khz 646.429 |
-| ota1 | ff_hot_lowv | ff_hot_lowv | gain_db 71.142, pm_deg 86.1572, cm_pm_deg 87.0801, idd_ua 28.7301, ugf_mhz 2.08585, cm_ugf_khz 545.203 |
-| ota1 | ss_cold_rclow | ss_cold_rclow | gain_db 73.4218, pm_deg 89.3605, cm_pm_deg 87.7614, idd_ua 27.9085, ugf_mhz 2.72006, cm_ugf_khz 708.077 |
-| ota1 | ff_hot_rchigh | ff_hot_rchigh | gain_db 71.8513, pm_deg 85.7947, cm_pm_deg 86.7646, idd_ua 29.2722, ugf_mhz 1.98493, cm_ugf_khz 531.06 |
-| ota2 | ss_cold | ss_cold | gain_db 73.3675, pm_deg 87.7565, cm_pm_deg 88.635, idd_ua 14.879, ugf_mhz 1.50741, cm_ugf_khz 406.751 |
-| ota2 | ff_hot_lowv | ff_hot_lowv | gain_db 69.8875, pm_deg 87.3753, cm_pm_deg 88.9645, idd_ua 15.2725, ugf_mhz 1.21276, cm_ugf_khz 313.916 |
-| ota2 | ss_cold_rclow | ss_cold_rclow | gain_db 73.3675, pm_deg 87.8361, cm_pm_deg 89.3009, idd_ua 14.879, ugf_mhz 1.4575, cm_ugf_khz 360.045 |
-| ota2 | ff_hot_rchigh | ff_hot_rchigh | gain_db 70.545, pm_deg 87.3225, cm_pm_deg 88.6032, idd_ua 15.5469, ugf_mhz 1.26047, cm_ugf_khz 338.06 |
-| integ1_step | ss_cold | ss_cold | x1_a 4.1939e-05, x1_b 0.112746, x1_c -0.22501, x1_d 0.338047, step_zero_fs 0.125227, step_plus_fs -0.375284, step_minus_fs 0.625618, step_error_pct 0.0618279 |
-| integ1_step | ff_hot_lowv | ff_hot_lowv | x1_a 3.93881e-05, x1_b 0.112682, x1_c -0.225071, x1_d 0.337975, step_zero_fs 0.125159, step_plus_fs -0.375282, step_minus_fs 0.625606, step_error_pct 0.060632 |
-| integ1_step | ss_cold_rclow | ss_cold_rclow | x1_a 5.64846e-05, x1_b 0.112803, x1_c -0.225068, x1_d 0.33818, step_zero_fs 0.125273, step_plus_fs -0.375412, step_minus_fs 0.625832, step_error_pct 0.0831514 |
-| integ1_step | ff_hot_rchigh | ff_hot_rchigh | x1_a 3.88397e-05, x1_b 0.112664, x1_c -0.225064, x1_d 0.337963, step_zero_fs 0.125139, step_plus_fs -0.375254, step_minus_fs 0.625586, step_error_pct 0.0585605 |
-| comp | ss_cold | ss_cold | t_decide_ns 1.87, sign_ok 1 |
-| comp | ff_hot_lowv | ff_hot_lowv | t_decide_ns 1.25, sign_ok 1 |
-| comp | ss_cold_rclow | ss_cold_rclow | t_decide_ns 1.87, sign_ok 1 |
-| comp | ff_hot_rchigh | ff_hot_rchigh | t_decide_ns 0.96, sign_ok 1 |
+| switch | ss_cold | ss_cold | tg_max 3.34712, ts_max 16.511, ns_max 3.26152, ps_max 1.90393, ron_kohm 3.34712, ron_small_kohm 16.511 |
+| switch | ff_hot_lowv | ff_hot_lowv | tg_max 0.992547, ts_max 4.27743, ns_max 1.04732, ps_max 0.743077, ron_kohm 1.04732, ron_small_kohm 4.27743 |
+| switch | ss_cold_rclow | ss_cold_rclow | tg_max 3.34712, ts_max 16.511, ns_max 3.26152, ps_max 1.90393, ron_kohm 3.34712, ron_small_kohm 16.511 |
+| switch | ff_hot_rchigh | ff_hot_rchigh | tg_max 0.658696, ts_max 2.82237, ns_max 0.345112, ps_max 0.792115, ron_kohm 0.792115, ron_small_kohm 2.82237 |
+| ota1 | ss_cold | ss_cold | gain_db 73.3968, pm_deg 90.7371, cm_pm_deg 87.2409, idd_ua 33.2665, ugf_mhz 2.37381, cm_ugf_khz 653.414 |
+| ota1 | ff_hot_lowv | ff_hot_lowv | gain_db 70.913, pm_deg 86.0002, cm_pm_deg 86.7945, idd_ua 34.2003, ugf_mhz 2.10224, cm_ugf_khz 552.104 |
+| ota1 | ss_cold_rclow | ss_cold_rclow | gain_db 73.3968, pm_deg 89.2247, cm_pm_deg 87.4075, idd_ua 33.2665, ugf_mhz 2.74867, cm_ugf_khz 719.103 |
+| ota1 | ff_hot_rchigh | ff_hot_rchigh | gain_db 71.3391, pm_deg 85.6519, cm_pm_deg 86.5094, idd_ua 34.8513, ugf_mhz 1.99756, cm_ugf_khz 536.656 |
+| ota2 | ss_cold | ss_cold | gain_db 73.3287, pm_deg 87.7521, cm_pm_deg 88.6319, idd_ua 14.8799, ugf_mhz 1.50796, cm_ugf_khz 406.858 |
+| ota2 | ff_hot_lowv | ff_hot_lowv | gain_db 70.2827, pm_deg 87.3755, cm_pm_deg 88.9697, idd_ua 15.2717, ugf_mhz 1.21483, cm_ugf_khz 313.812 |
+| ota2 | ss_cold_rclow | ss_cold_rclow | gain_db 73.3287, pm_deg 87.8319, cm_pm_deg 89.2975, idd_ua 14.8799, ugf_mhz 1.45802, cm_ugf_khz 360.139 |
+| ota2 | ff_hot_rchigh | ff_hot_rchigh | gain_db 70.9104, pm_deg 87.3236, cm_pm_deg 88.605, idd_ua 15.5464, ugf_mhz 1.26106, cm_ugf_khz 338.001 |
+| integ1_step | ss_cold | ss_cold | x1_a 4.48786e-05, x1_b 0.112601, x1_c -0.224688, x1_d 0.337582, step_zero_fs 0.125063, step_plus_fs -0.374766, step_minus_fs 0.624744, step_error_pct 0.0256304 |
+| integ1_step | ff_hot_lowv | ff_hot_lowv | x1_a -1.19429e-05, x1_b 0.112431, x1_c -0.22479, x1_d 0.337349, step_zero_fs 0.124936, step_plus_fs -0.374689, step_minus_fs 0.624598, step_error_pct 0.0401911 |
+| integ1_step | ss_cold_rclow | ss_cold_rclow | x1_a 6.19764e-05, x1_b 0.112623, x1_c -0.224646, x1_d 0.337588, step_zero_fs 0.125068, step_plus_fs -0.374744, step_minus_fs 0.624705, step_error_pct 0.0294606 |
+| integ1_step | ff_hot_rchigh | ff_hot_rchigh | x1_a 4.26301e-05, x1_b 0.112489, x1_c -0.224759, x1_d 0.337453, step_zero_fs 0.124941, step_plus_fs -0.374721, step_minus_fs 0.62468, step_error_pct 0.0319855 |
+| comp | ss_cold | ss_cold | t_decide_ns 2.99, sign_ok 1 |
+| comp | ff_hot_lowv | ff_hot_lowv | t_decide_ns 1.95, sign_ok 1 |
+| comp | ss_cold_rclow | ss_cold_rclow | t_decide_ns 2.74, sign_ok 1 |
+| comp | ff_hot_rchigh | ff_hot_rchigh | t_decide_ns 1.46, sign_ok 1 |
 | clkgen | ss_cold | ss_cold | gap_ns 24, early_ns 8.75 |
 | clkgen | ff_hot_lowv | ff_hot_lowv | gap_ns 19.55, early_ns 5.05 |
 | clkgen | ss_cold_rclow | ss_cold_rclow | gap_ns 19.25, early_ns 7.3 |
 | clkgen | ff_hot_rchigh | ff_hot_rchigh | gap_ns 13.45, early_ns 3.4 |
-| pd | ss_cold | ss_cold |  |
-| pd | ff_hot_lowv | ff_hot_lowv |  |
-| pd | ss_cold_rclow | ss_cold_rclow |  |
-| pd | ff_hot_rchigh | ff_hot_rchigh |  |
-| dc | ff_hot_lowv | | run failed: signoff sim dc at ff_hot_lowv failed: |
-| dc | ss_cold_rclow | | run failed: signoff sim dc at ss_cold_rclow failed: |
-| dc | ff_hot_rchigh | | run failed: signoff sim dc at ff_hot_rchigh failed: |
-| wake | ff_hot_lowv | | run failed: signoff sim wake at ff_hot_lowv failed: |
-| wake | ss_cold_rclow | | run failed: signoff sim wake at ss_cold_rclow failed: |
-| wake | ff_hot_rchigh | | run failed: signoff sim wake at ff_hot_rchigh failed: |
+| pd | ss_cold | ss_cold | idda_na 0.227048, iddd_na 22.6245, ipin_na 0.00164722 |
+| pd | ff_hot_lowv | ff_hot_lowv | idda_na 1.2867, iddd_na 77.2021, ipin_na 0.488766 |
+| pd | ss_cold_rclow | ss_cold_rclow | idda_na 0.227047, iddd_na 22.6245, ipin_na 0.00164723 |
+| pd | ff_hot_rchigh | ff_hot_rchigh | idda_na 1.65328, iddd_na 149.128, ipin_na 0.523422 |
+| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_-0.5 | x1_peak_v 1.07967, mean_fs -0.499879, error_pct_fs 0.0121 |
+| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_0.5 | x1_peak_v 1.08753, mean_fs 0.500061, error_pct_fs 0.0061 |
+| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_-0.5 | x1_peak_v 1.0656, mean_fs -0.5, error_pct_fs 0 |
+| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_0.5 | x1_peak_v 1.09786, mean_fs 0.500182, error_pct_fs 0.0182 |
+| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_-0.5 | x1_peak_v 1.09266, mean_fs -0.499879, error_pct_fs 0.0121 |
+| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_0.5 | x1_peak_v 1.08002, mean_fs 0.5, error_pct_fs 0 |
+| wake | ff_hot_lowv | ff_hot_lowv_enable_phase_0.48 | both_high_max 4.58573e-09, refp_peak_ua 0.00365025, ready_only_us 13.751, settled_us 5.916, ready_us 13.751, settle_margin_us 7.834 |
+| wake | ff_hot_lowv | ff_hot_lowv_enable_phase_0.52 | both_high_max 4.58573e-09, refp_peak_ua 0.00365025, ready_only_us 17.501, settled_us 5.76, ready_us 17.501, settle_margin_us 11.741 |
+| wake | ss_cold_rclow | ss_cold_rclow_enable_phase_0.48 | both_high_max 4.67318e-09, refp_peak_ua 0.00913169, ready_only_us 13.751, settled_us 5.916, ready_us 13.751, settle_margin_us 7.835 |
+| wake | ss_cold_rclow | ss_cold_rclow_enable_phase_0.52 | both_high_max 4.67318e-09, refp_peak_ua 0.00913169, ready_only_us 17.501, settled_us 5.76, ready_us 17.501, settle_margin_us 11.741 |
+| wake | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.48 | both_high_max 3.32522e-09, refp_peak_ua 0.00973718, ready_only_us 13.75, settled_us 5.916, ready_us 13.75, settle_margin_us 7.834 |
+| wake | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.52 | both_high_max 3.32522e-09, refp_peak_ua 0.00973718, ready_only_us 17.5, settled_us 5.76, ready_us 17.5, settle_margin_us 11.74 |
 
 Rows that `signoff sim` judged at these crossings:
 
@@ -56,45 +65,61 @@ Rows that `signoff sim` judged at these crossings:
 | switch | ff_hot_lowv | switch_ron | met on the schematic: 1.04732 kohm (at most 5) at ff_hot_lowv |
 | switch | ss_cold_rclow | switch_ron | met on the schematic: 3.34712 kohm (at most 5) at ss_cold_rclow |
 | switch | ff_hot_rchigh | switch_ron | met on the schematic: 0.792115 kohm (at most 5) at ff_hot_rchigh |
-| ota1 | ss_cold | ota1_gain | met on the schematic: 73.4218 dB (at least 66) at ss_cold |
-| ota1 | ss_cold | ota1_pm | met on the schematic: 90.84977 deg (at least 60) at ss_cold |
-| ota1 | ss_cold | ota1_cm_pm | met on the schematic: 87.54154 deg (at least 45) at ss_cold |
-| ota1 | ff_hot_lowv | ota1_gain | met on the schematic: 71.14203 dB (at least 66) at ff_hot_lowv |
-| ota1 | ff_hot_lowv | ota1_pm | met on the schematic: 86.1572 deg (at least 60) at ff_hot_lowv |
-| ota1 | ff_hot_lowv | ota1_cm_pm | met on the schematic: 87.08006 deg (at least 45) at ff_hot_lowv |
-| ota1 | ss_cold_rclow | ota1_gain | met on the schematic: 73.4218 dB (at least 66) at ss_cold_rclow |
-| ota1 | ss_cold_rclow | ota1_pm | met on the schematic: 89.36052 deg (at least 60) at ss_cold_rclow |
-| ota1 | ss_cold_rclow | ota1_cm_pm | met on the schematic: 87.76142 deg (at least 45) at ss_cold_rclow |
-| ota1 | ff_hot_rchigh | ota1_gain | met on the schematic: 71.85131 dB (at least 66) at ff_hot_rchigh |
-| ota1 | ff_hot_rchigh | ota1_pm | met on the schematic: 85.79465 deg (at least 60) at ff_hot_rchigh |
-| ota1 | ff_hot_rchigh | ota1_cm_pm | met on the schematic: 86.76465 deg (at least 45) at ff_hot_rchigh |
-| ota2 | ss_cold | ota2_pm | met on the schematic: 87.75648 deg (at least 60) at ss_cold |
-| ota2 | ss_cold | ota2_cm_pm | met on the schematic: 88.63497 deg (at least 45) at ss_cold |
-| ota2 | ff_hot_lowv | ota2_pm | met on the schematic: 87.37532 deg (at least 60) at ff_hot_lowv |
-| ota2 | ff_hot_lowv | ota2_cm_pm | met on the schematic: 88.96455 deg (at least 45) at ff_hot_lowv |
-| ota2 | ss_cold_rclow | ota2_pm | met on the schematic: 87.83608 deg (at least 60) at ss_cold_rclow |
-| ota2 | ss_cold_rclow | ota2_cm_pm | met on the schematic: 89.30089 deg (at least 45) at ss_cold_rclow |
-| ota2 | ff_hot_rchigh | ota2_pm | met on the schematic: 87.32252 deg (at least 60) at ff_hot_rchigh |
-| ota2 | ff_hot_rchigh | ota2_cm_pm | met on the schematic: 88.60324 deg (at least 45) at ff_hot_rchigh |
-| integ1_step | ss_cold | dac_step | met on the schematic: 0.0618279 % FS (at most 1) at ss_cold |
-| integ1_step | ff_hot_lowv | dac_step | met on the schematic: 0.060632 % FS (at most 1) at ff_hot_lowv |
-| integ1_step | ss_cold_rclow | dac_step | met on the schematic: 0.0831514 % FS (at most 1) at ss_cold_rclow |
-| integ1_step | ff_hot_rchigh | dac_step | met on the schematic: 0.0585605 % FS (at most 1) at ff_hot_rchigh |
-| comp | ss_cold | comp_decision | met on the schematic: 1.87 ns (at most 5) at ss_cold |
+| ota1 | ss_cold | ota1_gain | met on the schematic: 73.39676 dB (at least 66) at ss_cold |
+| ota1 | ss_cold | ota1_pm | met on the schematic: 90.73705 deg (at least 60) at ss_cold |
+| ota1 | ss_cold | ota1_cm_pm | met on the schematic: 87.24086 deg (at least 45) at ss_cold |
+| ota1 | ff_hot_lowv | ota1_gain | met on the schematic: 70.91304 dB (at least 66) at ff_hot_lowv |
+| ota1 | ff_hot_lowv | ota1_pm | met on the schematic: 86.00016 deg (at least 60) at ff_hot_lowv |
+| ota1 | ff_hot_lowv | ota1_cm_pm | met on the schematic: 86.79446 deg (at least 45) at ff_hot_lowv |
+| ota1 | ss_cold_rclow | ota1_gain | met on the schematic: 73.39676 dB (at least 66) at ss_cold_rclow |
+| ota1 | ss_cold_rclow | ota1_pm | met on the schematic: 89.22466 deg (at least 60) at ss_cold_rclow |
+| ota1 | ss_cold_rclow | ota1_cm_pm | met on the schematic: 87.4075 deg (at least 45) at ss_cold_rclow |
+| ota1 | ff_hot_rchigh | ota1_gain | met on the schematic: 71.33912 dB (at least 66) at ff_hot_rchigh |
+| ota1 | ff_hot_rchigh | ota1_pm | met on the schematic: 85.65194 deg (at least 60) at ff_hot_rchigh |
+| ota1 | ff_hot_rchigh | ota1_cm_pm | met on the schematic: 86.50938 deg (at least 45) at ff_hot_rchigh |
+| ota2 | ss_cold | ota2_pm | met on the schematic: 87.75214 deg (at least 60) at ss_cold |
+| ota2 | ss_cold | ota2_cm_pm | met on the schematic: 88.63187 deg (at least 45) at ss_cold |
+| ota2 | ff_hot_lowv | ota2_pm | met on the schematic: 87.37552 deg (at least 60) at ff_hot_lowv |
+| ota2 | ff_hot_lowv | ota2_cm_pm | met on the schematic: 88.96967 deg (at least 45) at ff_hot_lowv |
+| ota2 | ss_cold_rclow | ota2_pm | met on the schematic: 87.83189 deg (at least 60) at ss_cold_rclow |
+| ota2 | ss_cold_rclow | ota2_cm_pm | met on the schematic: 89.29746 deg (at least 45) at ss_cold_rclow |
+| ota2 | ff_hot_rchigh | ota2_pm | met on the schematic: 87.32363 deg (at least 60) at ff_hot_rchigh |
+| ota2 | ff_hot_rchigh | ota2_cm_pm | met on the schematic: 88.60502 deg (at least 45) at ff_hot_rchigh |
+| integ1_step | ss_cold | dac_step | met on the schematic: 0.0256304 % FS (at most 1) at ss_cold |
+| integ1_step | ff_hot_lowv | dac_step | met on the schematic: 0.0401911 % FS (at most 1) at ff_hot_lowv |
+| integ1_step | ss_cold_rclow | dac_step | met on the schematic: 0.0294606 % FS (at most 1) at ss_cold_rclow |
+| integ1_step | ff_hot_rchigh | dac_step | met on the schematic: 0.0319855 % FS (at most 1) at ff_hot_rchigh |
+| comp | ss_cold | comp_decision | met on the schematic: 2.99 ns (at most 5) at ss_cold |
 | comp | ss_cold | comp_sign | met on the schematic: 1 (at least 1) at ss_cold |
-| comp | ff_hot_lowv | comp_decision | met on the schematic: 1.25 ns (at most 5) at ff_hot_lowv |
+| comp | ff_hot_lowv | comp_decision | met on the schematic: 1.95 ns (at most 5) at ff_hot_lowv |
 | comp | ff_hot_lowv | comp_sign | met on the schematic: 1 (at least 1) at ff_hot_lowv |
-| comp | ss_cold_rclow | comp_decision | met on the schematic: 1.87 ns (at most 5) at ss_cold_rclow |
+| comp | ss_cold_rclow | comp_decision | met on the schematic: 2.74 ns (at most 5) at ss_cold_rclow |
 | comp | ss_cold_rclow | comp_sign | met on the schematic: 1 (at least 1) at ss_cold_rclow |
-| comp | ff_hot_rchigh | comp_decision | met on the schematic: 0.96 ns (at most 5) at ff_hot_rchigh |
+| comp | ff_hot_rchigh | comp_decision | met on the schematic: 1.46 ns (at most 5) at ff_hot_rchigh |
 | comp | ff_hot_rchigh | comp_sign | met on the schematic: 1 (at least 1) at ff_hot_rchigh |
 | clkgen | ss_cold | clock_gap | met on the schematic: 24 ns (at least 10) at ss_cold |
 | clkgen | ff_hot_lowv | clock_gap | met on the schematic: 19.55 ns (at least 10) at ff_hot_lowv |
 | clkgen | ss_cold_rclow | clock_gap | met on the schematic: 19.25 ns (at least 10) at ss_cold_rclow |
 | clkgen | ff_hot_rchigh | clock_gap | met on the schematic: 13.45 ns (at least 10) at ff_hot_rchigh |
-| pd | ss_cold | pd_current | met on the schematic: 0.2065649 nA (at most 500) at ss_cold |
-| pd | ff_hot_lowv | pd_current | met on the schematic: 1.182702 nA (at most 500) at ff_hot_lowv |
-| pd | ss_cold_rclow | pd_current | met on the schematic: 0.2065647 nA (at most 500) at ss_cold_rclow |
-| pd | ff_hot_rchigh | pd_current | met on the schematic: 1.510099 nA (at most 500) at ff_hot_rchigh |
-
-The dc runs at ff_hot_lowv and ff_hot_rchigh are listed above as failed because `signoff sim` exited non-zero, although both signs were measured and met dc_mean (0.0121 and 0.0061% FS at ff_hot_lowv, 0.0182 and -0.0061% FS at ff_hot_rchigh, in the sweep log). The table was written by an earlier driver that judged a run by that exit code. The driver now reads the figures of each run from its folder (the deck's run.log and the post script's post.log) and lists the rows apart, and the table will be rewritten when `make crossings` runs next. At ss_cold_rclow with -0.5 FS, DP and DN were both high in 2 of 290 clocks (the comparator window, see Known limits in the README). The wake rows missed at all three crossings with the extracted integ1 (21.385 us).
+| pd | ss_cold | pd_current | met on the schematic: 0.2270484 nA (at most 500) at ss_cold |
+| pd | ff_hot_lowv | pd_current | met on the schematic: 1.286697 nA (at most 500) at ff_hot_lowv |
+| pd | ss_cold_rclow | pd_current | met on the schematic: 0.2270474 nA (at most 500) at ss_cold_rclow |
+| pd | ff_hot_rchigh | pd_current | met on the schematic: 1.653275 nA (at most 500) at ff_hot_rchigh |
+| dc | ff_hot_lowv | dc_mean | met on the schematic: 0.0121 % FS (at least -0.5, at most 0.5) at ff_hot_lowv dc_fs=-0.5; 2 values from 0.0061 to 0.0121 |
+| dc | ff_hot_lowv | model_agreement | not measured: 2 of 2 runs gave no value: at ff_hot_lowv dc_fs=-0.5, no line 'agreement_pct_fs = number' was printed (only: x1_peak_v, cpu_s, mean_fs, error_pct_fs); see build/crossings/dc.ff_hot_lowv/spec/dc/ff_hot_lowv_dc_fs_-0.5/run.log |
+| dc | ss_cold_rclow | dc_mean | met on the schematic: 0.0182 % FS (at least -0.5, at most 0.5) at ss_cold_rclow dc_fs=0.5; 2 values from 0 to 0.0182 |
+| dc | ss_cold_rclow | model_agreement | not measured: 2 of 2 runs gave no value: at ss_cold_rclow dc_fs=-0.5, no line 'agreement_pct_fs = number' was printed (only: x1_peak_v, cpu_s, mean_fs, error_pct_fs); see build/crossings/dc.ss_cold_rclow/spec/dc/ss_cold_rclow_dc_fs_-0.5/run.log |
+| dc | ff_hot_rchigh | dc_mean | met on the schematic: 0.0121 % FS (at least -0.5, at most 0.5) at ff_hot_rchigh dc_fs=-0.5; 2 values from 0 to 0.0121 |
+| dc | ff_hot_rchigh | model_agreement | not measured: 2 of 2 runs gave no value: at ff_hot_rchigh dc_fs=-0.5, no line 'agreement_pct_fs = number' was printed (only: x1_peak_v, cpu_s, mean_fs, error_pct_fs); see build/crossings/dc.ff_hot_rchigh/spec/dc/ff_hot_rchigh_dc_fs_-0.5/run.log |
+| wake | ff_hot_lowv | wake | met on the schematic: 17.501 us (at most 20) at ff_hot_lowv enable_phase=0.52; 2 values from 13.751 to 17.501 |
+| wake | ff_hot_lowv | wake_settled | met on the schematic: 7.834 us (at least 0) at ff_hot_lowv enable_phase=0.48; 2 values from 7.834 to 11.741 |
+| wake | ff_hot_lowv | wake_latches | met on the schematic: 4.585733e-09 (at most 0.01) at ff_hot_lowv enable_phase=0.48; 2 values from 4.5857e-09 to 4.5857e-09 |
+| wake | ff_hot_lowv | wake_refp | met on the schematic: 0.003650249 uA (at most 1) at ff_hot_lowv enable_phase=0.48; 2 values from 0.0036502 to 0.0036502 |
+| wake | ss_cold_rclow | wake | met on the schematic: 17.501 us (at most 20) at ss_cold_rclow enable_phase=0.52; 2 values from 13.751 to 17.501 |
+| wake | ss_cold_rclow | wake_settled | met on the schematic: 7.835 us (at least 0) at ss_cold_rclow enable_phase=0.48; 2 values from 7.835 to 11.741 |
+| wake | ss_cold_rclow | wake_latches | met on the schematic: 4.673179e-09 (at most 0.01) at ss_cold_rclow enable_phase=0.48; 2 values from 4.6732e-09 to 4.6732e-09 |
+| wake | ss_cold_rclow | wake_refp | met on the schematic: 0.00913169 uA (at most 1) at ss_cold_rclow enable_phase=0.48; 2 values from 0.0091317 to 0.0091317 |
+| wake | ff_hot_rchigh | wake | met on the schematic: 17.5 us (at most 20) at ff_hot_rchigh enable_phase=0.52; 2 values from 13.75 to 17.5 |
+| wake | ff_hot_rchigh | wake_settled | met on the schematic: 7.834 us (at least 0) at ff_hot_rchigh enable_phase=0.48; 2 values from 7.834 to 11.74 |
+| wake | ff_hot_rchigh | wake_latches | met on the schematic: 3.325221e-09 (at most 0.01) at ff_hot_rchigh enable_phase=0.48; 2 values from 3.3252e-09 to 3.3252e-09 |
+| wake | ff_hot_rchigh | wake_refp | met on the schematic: 0.009737179 uA (at most 1) at ff_hot_rchigh enable_phase=0.48; 2 values from 0.0097372 to 0.0097372 |

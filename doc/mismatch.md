@@ -1,17 +1,32 @@
 # DC error over mismatch
 
-The dc bench at tt over 8 fixed-seed mismatch samples (integ1 extracted, other cells schematic). This record holds the -0.5 FS half of one `make mismatch` run of commit 3893b3c, whose circuits are those of the present design except the StrongARM, which was then resized for offset (8/0.9 and 4/0.15) and has since gone back to 4/0.6 and 2/0.15. The run was stopped before it reached +0.5 FS, so the table is typed from the lines that the sweep printed and not written by the script. The next `make mismatch` run replaces it.
+The dc bench at tt with +0.5 and -0.5 FS over 8 fixed-seed mismatch samples
+(schematic, or extracted where a cell is drawn). Written by `make mismatch`.
 
 | dc_fs | sample | error (% FS) | x1 peak (V) | CPU (s) |
 |---|---|---|---|---|
-| -0.5 | nominal | 0.0121 | 1.0870 | 436 |
-| -0.5 | 1 | -0.0908 | 1.0759 | 467 |
-| -0.5 | 2 | 0.1453 | 1.1281 | 453 |
-| -0.5 | 3 | not measured, DP and DN both high in 1 of 290 clocks | | |
-| -0.5 | 4 | not measured, DP and DN both high in 2 of 290 clocks | | |
-| -0.5 | 5 | 0.0484 | 1.1893 | 394 |
-| -0.5 | 6 | not measured, DP and DN both high in 1 of 290 clocks | | |
-| -0.5 | 7 | -0.0545 | 1.0850 | 393 |
-| -0.5 | 8 | 0.1575 | 1.1189 | 474 |
+| -0.5 | tt_dc_fs_-0.5_sample_1 | -0.0848 | 1.0727 | 578 |
+| -0.5 | tt_dc_fs_-0.5_sample_2 | 0.1453 | 1.1210 | 547 |
+| -0.5 | tt_dc_fs_-0.5_sample_3 | -0.1696 | 1.1186 | 545 |
+| -0.5 | tt_dc_fs_-0.5_sample_4 | 0.1817 | 1.1184 | 546 |
+| -0.5 | tt_dc_fs_-0.5_sample_5 | 0.0484 | 1.1013 | 555 |
+| -0.5 | tt_dc_fs_-0.5_sample_6 | -0.1938 | 1.1164 | 508 |
+| -0.5 | tt_dc_fs_-0.5_sample_7 | -0.0424 | 1.0813 | 536 |
+| -0.5 | tt_dc_fs_-0.5_sample_8 | 0.1575 | 1.1163 | 495 |
+| -0.5 | tt_dc_fs_-0.5 | 0.0121 | 1.0859 | 569 |
+| 0.5 | tt_dc_fs_0.5_sample_1 | -0.1030 | 1.0670 | 524 |
+| 0.5 | tt_dc_fs_0.5_sample_2 | 0.1151 | 1.1149 | 523 |
+| 0.5 | tt_dc_fs_0.5_sample_3 | -0.1575 | 1.1151 | 519 |
+| 0.5 | tt_dc_fs_0.5_sample_4 | 0.1514 | 1.1112 | 512 |
+| 0.5 | tt_dc_fs_0.5_sample_5 | 0.0242 | 1.0841 | 500 |
+| 0.5 | tt_dc_fs_0.5_sample_6 | -0.2362 | 1.1137 | 510 |
+| 0.5 | tt_dc_fs_0.5_sample_7 | -0.0484 | 1.0732 | 537 |
+| 0.5 | tt_dc_fs_0.5_sample_8 | 0.1575 | 1.1101 | 485 |
+| 0.5 | tt_dc_fs_0.5 | 0.0061 | 1.0758 | 518 |
 
-The five measured samples give a mean of 0.041% FS and a sigma of 0.11% FS, well inside the 0.5% FS limit, but three of eight samples lose the figure to the quantizer fault described in the long comparator window note. +0.5 FS was not run.
+The figures below are taken over the mismatch samples alone, without the nominal run.
+
+| dc_fs | samples | mean (% FS) | sigma (% FS) | least | greatest |
+|---|---|---|---|---|---|
+| -0.5 | 8 | 0.0053 | 0.1495 | -0.1938 | 0.1817 |
+| 0.5 | 8 | -0.0121 | 0.1483 | -0.2362 | 0.1575 |

@@ -99,3 +99,5 @@ The summing array holds about 400 fF per side (100 fF unit), so the comparator a
 ## Resize taken out
 
 The resized StrongARM (8/0.9 pair, 4/0.15 cross-coupled devices) met the budget but moved the wake rows. Its input capacitance is about three times larger (see above), which is the likely path through the summing arrays, but that was not isolated. The wake bench at tt with ENABLE at phase 0.48 gave READY minus settled of -7.791 us with the resized comparator and 7.834 us with the earlier one, everything else equal (`signoff sim signoff/cadtrilevel.toml wake`, extracted integ1). The earlier one also met both wake rows at ss_cold and tt at both phases. The comparator is back at 4/0.6 and 2/0.15, the offset row stands at 19.0 mV in the pending list, and a resize that keeps the wake rows is the next step.
+
+The resize was tried again on the charge-held code latch, before its capture flag was added (note Code latch flips), and the wake rows missed in the same way: READY minus settled was -7.791 us at tt and -3.884 us at ss_cold with ENABLE at phase 0.48, and ff_hot met them (`signoff sim signoff/cadtrilevel.toml wake --at enable_phase=0.48,0.52`, extracted integ1). So the miss does not come from the code latch. The wake figure split by signal at tt puts it in the second integrator: the common mode of x2 rose by 24 mV over the first clocks after ENABLE and settled within 10 mV only 21.5 us after it, while x1, the first virtual ground and the tail of ota1 settled within 2 to 6 us, as they do with the 4/0.6 pair. A likely path, not measured, is the channel charge of the larger pair, which it draws from the summing nodes each time it evaluates while the summing bottom plates still hang on x1, x2 and the input, a common-mode kick into both OTA outputs every clock. Why only x2 keeps it for so long was not found; ota2's common-mode loop is the next thing to look at.
