@@ -118,8 +118,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        The stale codes and the DP and DN overlaps were code latch flips at simulator steps
        across the window close (finding 26), which the charge-held code latch removes; the
        window itself is still the short one.
-     - dc bench at ss_cold -0.5 FS and a comp bench row for the window minus the decision time
-       at 0.1 mV, both pending (long comparator window note).
+     - dc bench at ss_cold -0.5 FS, measured and met in the clean-clone run of commit ea30d28
+       (0.0000% FS); a comp bench row for the window minus the decision time at 0.1 mV, pending
+       with the window (long comparator window note).
    * - 13
      - The comp_decision row allows 5 ns while the window at ff_hot is 2.2 ns, so it can pass on
        a comparator that loses its decision.
@@ -252,4 +253,5 @@ yet, the case stands in ``signoff/pending`` under its own key.
        agrees with the StrongARM, so a StrongARM flipped later in the window is not heard.
      - The six dc runs at the three corners with the comparator nodes saved, every code checked
        against the sign of its input, and the three sine runs (note Code latch flips); ``dc`` and
-       ``sine`` rows.
+       ``sine`` rows, met at every corner in the clean-clone run of commit ea30d28, and the 16
+       samples of ``make mismatch``, all measured.

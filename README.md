@@ -54,29 +54,29 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit 4c682eb (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
+Figures from the clean-clone CI run of commit ea30d28 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | | tt | not measured (pending) |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.024% FS | ff_hot | not measured at tt and ss_cold (pending) |
-| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0242% FS | ff_hot, -0.5 FS | not measured at ss_cold -0.5 FS and tt +0.5 FS (pending) |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.004% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.028% FS | ff_hot | met |
+| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0182% FS | ff_hot, -0.5 FS | met |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
 | ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
 | ota1 / ota2 phase margin | 60° at least | 84.7° / 87.4° | ff_hot | met |
 | ota1 / ota2 CM loop phase margin | 45° at least | 86.8° / 88.6° | tt / ss_cold | met |
 | ENABLE to READY and settled (wake) | 20 us | 17.5 us | every corner | met |
-| VDDA current in power-down (pd_current) | 500 nA | 1.53 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 87.3 uW | tt | met |
+| VDDA current in power-down (pd_current) | 500 nA | 1.65 nA | ff_hot | met |
+| active power (active_power) | 300 uW | 87.5 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
 | x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.037% FS | ff_hot | met |
 | READY minus settled (project row) | 0 us at least | 7.8 us | every corner, ENABLE at 0.48 | met |
 | comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 19.0 mV | tt | missed (pending) |
-| comparator decision for 1 mV (project row) | 5 ns | 1.87 ns | ss_cold | met |
+| comparator decision for 1 mV (project row) | 5 ns | 2.99 ns | ss_cold | met |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 830 s of wall time on 8 cores and 81.6 CPU minutes of benches. The clean-clone CI run of commit 5a024f6, with the same circuits and decks and function_typ added to the pending list, gave the same figures and ended SIGNOFF OPEN with CI green, in 935 s and 90.8 CPU minutes, just over the budget of 90 (pending): the six dc runs took 41 to 48 minutes and the three sine runs 22 to 25. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1067 s of wall time on 8 cores and 107.6 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 57.3 minutes and the three sine runs 29.6. The same benches took 81.6 to 90.8 minutes with the NOR code latch (clean-clone runs of commits 4c682eb and 5a024f6), which set DP and DN together at tt and ss_cold; the charge-held latch takes about 4% more time points per clock (note Code latch flips). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
