@@ -90,7 +90,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators decide within the short window: cclk is high for 2.2 ns at ff_hot to 7.9 ns at ss_cold, and the comp bench decides 1 mV in 1.36 to 2.99 ns. The DP and DN overlaps of earlier runs were code latch flips at simulator steps across the window close, which the charge-held code latch and its capture flag removed (note Code latch flips). A window of tens of ns and its row are not built (pending).
+- The comparators decide within the short window: cclk is high for 2.2 ns at ff_hot to 7.9 ns at ss_cold, and the comp bench decides 1 mV in 1.36 to 2.99 ns. The DP and DN overlaps of earlier runs were code latch flips at simulator steps across the window close, which the charge-held code latch and its capture flag removed (note Code latch flips). A window of tens of ns and its row are not built (pending): the long window tried on the new latch still set DP and DN together at ss_cold (long comparator window note).
 - The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but the wake rows missed at tt and ss_cold, because the common mode of x2 then settles only 21.5 us after ENABLE (comparator offset note).
 - The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the 0.02 ns step of the offset bench, and up to 14 codes in each dc run differ from the sign of an input of at most 9.3 mV (note Code latch flips).

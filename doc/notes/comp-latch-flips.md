@@ -58,4 +58,4 @@ No run set DP and DN together. The comp bench gives t_decide_ns of 1.61 at tt, 2
 
 Up to 14 codes in each dc run (none at ss_cold) still differ from the sign of an input of at most 9.3 mV, with the StrongARM itself deciding the other way. The comparator has no offset there at 0.9 V common mode without mismatch. The steps during the decision are 0.1 to 0.5 ns, where the comparator offset bench found wrong signs for inputs up to 5 mV with a 0.1 ns limit. So these errors are probably numerical too, but that was not shown. They act like a comparator offset within its 15 mV budget, and the loop takes them as it would a real offset.
 
-The window is still the short one. Whether a window of tens of ns now passes the top-level benches with this latch was not tried.
+The window is still the short one. A window of tens of ns tried on this latch set DP and DN together at ss_cold, where the window close falls in steps of about 20 ns (long comparator window note).

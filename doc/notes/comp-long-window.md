@@ -72,3 +72,19 @@ A mismatch bench for the comparator offset found the decisions of a small input 
 ## Status
 
 The long window above was merged once and taken out again, and the design stands with the short window. The clean-clone CI run of the merged design (commit 45f0760, extracted integ1) set DP and DN together in the sine bench at ss_cold (4 of 322 clocks) and ff_hot (1 of 322), and in the dc bench at ss_cold at both signs (7 and 6 of 290) and at tt with -0.5 FS (1 of 290). The wake rows also missed at tt and ff_hot (settled 3.9 us after READY with ENABLE at phase 0.48), where the same layout with the short window had met them at tt with 7.8 us to spare in a single `signoff sim` run. That cause was not found before the change was taken out. The clean-clone run of the short-window design that followed (commit e6af246) missed the wake rows at tt too, and set DP and DN together at ss_cold in the dc bench at both signs and in the sine bench, so neither fault comes from the long window alone.
+
+## On the charge-held code latch
+
+After the code latch was made charge-held with a capture flag (note Code latch flips), the long-window clock generator above was tried on it again, outside the product, with the comparator unchanged. Runs are `signoff sim signoff/cadtrilevel.toml dc|sine|wake|comp --corner C` on a copy of commit 42d0960 with this clock generator, integ1 extracted and the rest schematic.
+
+| run | figure |
+|---|---|
+| dc, tt, ±0.5 FS | error 0.0061 and 0.0182% FS |
+| dc, ff_hot, ±0.5 FS | error 0.0061 and 0.0182% FS |
+| dc, ss_cold, +0.5 FS | not measured, DP and DN both high in 2 of 290 samples |
+| dc, ss_cold, -0.5 FS | not measured, DP and DN both high in 2 of 290 samples |
+| sine, tt, ss_cold, ff_hot | amplitude error 0.0034, 0.0105 and -0.0122% FS |
+| wake, every corner, ENABLE at 0.48 and 0.52 | met, READY 7.8 to 11.7 us after settling |
+| comp | t_decide_ns 1.61, 2.99 and 1.36 at tt, ss_cold and ff_hot |
+
+With the comparator nodes saved, the two ss_cold runs held five codes that differed from the sign of an input of 215 to 303 mV. In each, the StrongARM decided right at 3.0 to 3.3 ns, and keep moved 128 to 135 ns after the CLK edge, at the close of the window. In the one clock that was printed, keep went from 0 to 1.31 V in a single step of 22 ns that crossed the fall of cclk. The latch is safe only for steps shorter than about 10 ns, which is its keeper current against 50 fF, and the window close of this clock generator lies where the steps are 10 to 20 ns long. A long window therefore needs a keeper several times slower (less current or more capacitance, against a slower write), or a window close that the simulator crosses in short steps. It was not merged.
