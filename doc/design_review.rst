@@ -117,7 +117,8 @@ yet, the case stands in ``signoff/pending`` under its own key.
        tt, ss_cold and ff_hot and the wake rows missed, so it was taken out.
        The stale codes and the DP and DN overlaps were code latch flips at simulator steps
        across the window close (finding 26), which the charge-held code latch removes; the
-       window itself is still the short one.
+       window itself is still the short one. The long window retried on that latch set DP and
+       DN together at ss_cold, where its close falls in steps of about 20 ns.
      - dc bench at ss_cold -0.5 FS, measured and met in the clean-clone run of commit ea30d28
        (0.0000% FS); a comp bench row for the window minus the decision time at 0.1 mV, pending
        with the window (long comparator window note).
