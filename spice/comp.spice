@@ -62,10 +62,10 @@ xlate_ngb reset_late clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * keep is written by strong devices while the latch listens and held between decisions by a
 * keeper that can source or sink only 2 to 4 uA against 50 fF. A NOR latch of strong gates
 * flipped in the top-level benches when the simulator crossed the close of the window in one
-* step of 0.5 to 3 ns, with no cause in the circuit. Here keep can move by at most 0.09 V per ns of
-* step once the writers are off, so no step short of 10 ns takes it across the threshold (note
-* Code latch flips). clr cuts the set writer and pulls keep low itself, so it overrides a decision taken
-* while the integrators are still held in reset.
+* step of 0.5 to 3 ns, after the StrongARM had decided the right way. Here keep can move by at
+* most 0.09 V per ns of step once the writers are off, so no step short of 10 ns takes it across
+* the threshold; a 22 ns step did (note Code latch flips). clr cuts the set writer and pulls keep
+* low itself, so it overrides a decision taken while the integrators are still held in reset.
 xset_inv_p set_lateb set_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_inv_n set_lateb set_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_inv_p reset_lateb reset_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,8 +92,8 @@ xstore keep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * done rises once the output agrees with the StrongARM (set with keep_n low, or reset with q low)
 * and stays high until clk falls, so a StrongARM that flips after its decision is not heard.
 * In the top-level benches a held StrongARM flipped in a single step of 1.2 to 2.6 ns as the
-* clock generator began to close the window. done is cleared while clk is low and is held by
-* its own charge in between, so it too cannot be flipped by a step.
+* clock generator began to close the window. done is cleared while clk is low, pulled up
+* through the agreeing branch while clk is high, and has no keeper of its own.
 xagree_set_a agree_s set_lateb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xagree_set_b done keep_n agree_s vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xagree_reset_a agree_r reset_lateb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

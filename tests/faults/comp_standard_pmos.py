@@ -6,9 +6,9 @@ Run from the project root after spice/comp.spice changes: python3 tests/faults/c
 import difflib
 import pathlib
 
-HEADER = """Deliberate test bug: the comparator latch and output PMOS devices are standard threshold
-instead of hvt. Off with the full supply across them at ff_hot, they leak enough to
-miss the power-down current limit.
+HEADER = """Deliberate test bug: every hvt PMOS of the comparator (clock inverters, output inverters,
+code latch, capture flag and output buffer) is standard threshold. Off with the full supply
+across them at ff_hot, they leak enough to miss the power-down current limit.
 Made by tests/faults/comp_standard_pmos.py from spice/comp.spice.
 
 """

@@ -90,10 +90,10 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators decide within the short window: cclk is high for 2.2 ns at ff_hot to 7.9 ns at ss_cold, and the comp bench decides 1 mV in 1.36 to 2.99 ns. The DP and DN overlaps of earlier runs were code latch flips at simulator steps across the window close, which the charge-held code latch and its capture flag removed (note Code latch flips). A window of tens of ns and its row are not built (pending): the long window tried on the new latch still set DP and DN together at ss_cold (long comparator window note).
-- The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but the wake rows missed at tt and ss_cold, because the common mode of x2 then settles only 21.5 us after ENABLE (comparator offset note).
-- The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (doc/notes/dc-error-split.md).
-- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the 0.02 ns step of the offset bench, and up to 14 codes in each dc run differ from the sign of an input of at most 9.3 mV (note Code latch flips).
+- The comparators decide within the short window: cclk is high for 2.2 ns at ff_hot to 7.9 ns at ss_cold (100 us runs of the clock generator, schematic, note on the comparator clock window), and the comp bench decides 1 mV in 1.36 to 2.99 ns (CI run of ea30d28, schematic). The DP and DN overlaps of earlier runs were code latch flips at simulator steps across the window close, which the charge-held code latch and its capture flag removed (note Code latch flips). A window of tens of ns and its row are not built (pending): the long window tried on the new latch still set DP and DN together at ss_cold (long comparator window note).
+- The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but the wake rows missed at tt and ss_cold, because the common mode of x2 then settles only 21.5 us after ENABLE (single wake runs at tt, integ1 extracted, comparator offset note).
+- The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (note DC error split at ss_cold).
+- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the 0.02 ns step of the offset bench, and up to 14 codes in each dc run differ from the sign of an input of at most 9.3 mV (single dc runs of commit 4ff028c's circuit with the comparator nodes saved, integ1 extracted, note Code latch flips).
 - Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records).
 - For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
 
