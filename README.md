@@ -76,7 +76,7 @@ Figures from the clean-clone CI run of commit ea30d28 (`signoff run signoff/cadt
 | comparator decision for 1 mV (project row) | 5 ns | 2.99 ns | ss_cold | met |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1067 s of wall time on 8 cores and 107.6 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 57.3 minutes and the three sine runs 29.6. The same benches took 81.6 to 90.8 minutes with the NOR code latch (clean-clone runs of commits 4c682eb and 5a024f6), which set DP and DN together at tt and ss_cold. The charge-held latch takes about 4% more time points per clock (note Code latch flips), and the host was slower too: the dc run at tt +0.5 FS with the NOR latch, rerun on the same day with more vectors saved, took 613 CPU s against 591 s with the new latch in this run. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1067 s of wall time on 8 cores and 107.6 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 57.3 minutes and the three sine runs 29.6. The clean-clone run of commit e430bbf, which changed only comments, the fault patch's header and documents, gave the same figures and verdicts in 1077 s and 101.0 CPU minutes (dc 51.0, sine 28.5). The same benches took 81.6 to 90.8 minutes with the NOR code latch (clean-clone runs of commits 4c682eb and 5a024f6), which set DP and DN together at tt and ss_cold. The charge-held latch takes about 4% more time points per clock (note Code latch flips), and the host was slower too: the dc run at tt +0.5 FS with the NOR latch, rerun on the same day with more vectors saved, took 613 CPU s against 591 s with the new latch in this run. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
