@@ -103,6 +103,22 @@ def test_windowed_mean_needs_a_full_window():
         measure.windowed_mean(np.ones(255), 256)
 
 
+def test_windowed_means_slide_one_code_at_a_time():
+    codes = np.zeros(260)
+    codes[130] = 1
+    means = measure.windowed_means(codes, 256, 2)
+    assert len(means) == 3
+    assert means[0] == pytest.approx(measure.windowed_mean(codes[2:], 256))
+    assert means[2] == pytest.approx(measure.windowed_mean(codes[4:], 256))
+    assert means[0] != pytest.approx(means[2])
+
+
+def test_windowed_means_need_one_full_window():
+    with pytest.raises(measure.MeasureError):
+        measure.windowed_means(np.ones(257), 256, 2)
+    assert len(measure.windowed_means(np.ones(258), 256, 2)) == 1
+
+
 def test_sinc3_impulse_response():
     impulse = np.zeros(60)
     impulse[0] = 1

@@ -98,6 +98,16 @@ def windowed_mean(codes, length=256):
     return float(np.dot(triangular_window(length), codes[:length]))
 
 
+def windowed_means(codes, length=256, first=0):
+    """Windowed mean for every window start from first that the record holds in full."""
+    codes = np.asarray(codes, dtype=float)
+    starts = len(codes) - length - first + 1
+    if first < 0 or starts < 1:
+        raise MeasureError(f"{len(codes)} samples, a window from sample {first} needs {first + length}")
+    weights = triangular_window(length)
+    return np.array([np.dot(weights, codes[start:start + length]) for start in range(first, first + starts)])
+
+
 def sinc3(codes, taps=SINC_TAPS):
     """Three cascaded moving averages; output n uses codes up to n, earlier codes taken as zero."""
     codes = np.asarray(codes, dtype=float)

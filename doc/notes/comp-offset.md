@@ -101,3 +101,14 @@ The summing array holds about 400 fF per side (100 fF unit), so the comparator a
 The resized StrongARM (8/0.9 pair, 4/0.15 cross-coupled devices) met the budget but moved the wake rows. Its input capacitance is about three times larger (see above), which is the likely path through the summing arrays, but that was not isolated. The wake bench at tt with ENABLE at phase 0.48 gave READY minus settled of -7.791 us with the resized comparator and 7.834 us with the earlier one, everything else equal (`signoff sim signoff/cadtrilevel.toml wake`, extracted integ1). The earlier one also met both wake rows at ss_cold and tt at both phases. The comparator is back at 4/0.6 and 2/0.15, the offset row stands at 19.0 mV in the pending list, and a resize that keeps the wake rows is the next step.
 
 The resize was tried again on the charge-held code latch, before its capture flag was added (note Code latch flips), and the wake rows missed in the same way: READY minus settled was -7.791 us at tt and -3.884 us at ss_cold with ENABLE at phase 0.48, and ff_hot met them (`signoff sim signoff/cadtrilevel.toml wake --at enable_phase=0.48,0.52`, extracted integ1). So the miss does not come from the code latch. The wake figure split by signal at tt puts it in the second integrator: the common mode of x2 rose by 24 mV over the first clocks after ENABLE and settled within 10 mV only 21.5 us after it, while x1, the first virtual ground and the tail of ota1 settled within 2 to 6 us, as they do with the 4/0.6 pair. A likely path, not measured, is the channel charge of the larger pair, which it draws from the summing nodes each time it evaluates while the summing bottom plates still hang on x1, x2 and the input, a common-mode kick into both OTA outputs every clock. Why only x2 keeps it for so long was not found; ota2's common-mode loop is the next thing to look at.
+
+## Kickback against the CMFB sample
+
+The comparators evaluate while the late phase 1 still ties the summing arrays to x1 and x2, and so also to the CMFB capacitors of both OTAs. We ran the wake bench at tt with ENABLE at phase 0.48 once with each StrongARM (extracted integ1, a copy of the wake deck that saves cclk, ph1, x1, x2 and the cmc node of ota2, 40 us, ngspice run through `signoff sim`), and read the common-mode steps from 2 ns before each cclk rise to the fall of the late phase 1, which comes 1.2 to 2.8 ns after cclk closes. The five clocks after the reset release give:
+
+| StrongARM | x2 common mode per clock (mV) | mean (mV) | x1 common mode, mean (mV) | ota2 cmc, mean (mV) |
+|---|---|---|---|---|
+| 4/0.6 pair, 2/0.15 cross-coupled | -0.47 to +5.41 | +0.83 | -1.94 | -0.15 |
+| 8/0.9 pair, 4/0.15 cross-coupled | +0.29 to +11.57 | +7.94 | -0.92 | +3.36 |
+
+With the larger pair every evaluation lifts the common mode of x2 by about 8 mV inside the comparator window, and ota2's cmc follows it by 3.4 mV, so the kick reaches the CMFB sample of ota2 before phase 1 ends. With the present pair the same window moves x2 by less than 1 mV on average. This is the path of the wake miss with the larger pair: x2, with its 0.25 pF sampling and 0.5 pF integrating capacitors, is the lightest node that the summing arrays hang on. x1 sees about 2 mV with either pair. No circuit change was made here. Ending the late phase 1 before cclk rises, or buffering the summing arrays from x2, are the candidates for a comparator with a larger pair.
