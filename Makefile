@@ -76,3 +76,10 @@ loop: venv
 
 clean:
 	rm -rf build
+
+# FLOW
+# The stock OpenROAD flow on the sequencer, into build/flow.
+.PHONY: flow
+flow:
+	@echo "flow: flow/run_flow.sh, the stock OpenROAD flow (sky130hd) on rtl/seq.sv, slow and fast corners"
+	flow/run_flow.sh

@@ -1,0 +1,2 @@
+current_design seq
+set_timing_derate -late 1.0500

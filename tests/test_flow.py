@@ -1,0 +1,109 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "flow"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import flow_bench  # noqa: E402
+from flow_bench import ReportError  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# SLACK PER CORNER
+def test_worst_setup_and_hold_come_from_different_corners():
+    slacks = flow_bench.parse_corners(case("corners_met.rpt"))
+    assert flow_bench.worst_slack(slacks, "setup") == pytest.approx(1951.9348, abs=1e-6)
+    assert flow_bench.worst_slack(slacks, "hold") == pytest.approx(0.2531, abs=1e-6)
+
+
+def test_negative_slack_keeps_its_sign_in_the_other_order():
+    slacks = flow_bench.parse_corners(case("corners_missed.rpt"))
+    assert flow_bench.worst_slack(slacks, "setup") == pytest.approx(-3.125, abs=1e-6)
+    assert flow_bench.worst_slack(slacks, "hold") == pytest.approx(-0.042, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("corners_garbled.rpt", "unparsed"),
+    ("corners_no_fast_hold.rpt", "fast hold"),
+    ("corners_untimed.rpt", "no path"),
+])
+def test_bad_corner_reports_are_refused(name, words):
+    with pytest.raises(ReportError, match=words):
+        flow_bench.parse_corners(case(name))
+
+
+# ROUTING DRC AND ANTENNAS
+def test_the_last_pass_counts():
+    assert flow_bench.parse_route_log(case("route_clean.log")) == {"drc": 0, "antenna_nets": 0}
+    assert flow_bench.parse_route_log(case("route_dirty.log")) == {"drc": 3, "antenna_nets": 1}
+
+
+def test_drc_report_entries_are_counted():
+    assert flow_bench.count_drc_report(case("route_drc.rpt")) == 3
+    assert flow_bench.count_drc_report("") == 0
+
+
+def test_garbled_route_log_is_refused():
+    with pytest.raises(ReportError, match="unparsed"):
+        flow_bench.parse_route_log(case("route_garbled.log"))
+
+
+def test_route_log_without_antenna_check_is_refused():
+    with pytest.raises(ReportError, match="antenna_nets"):
+        flow_bench.parse_route_log(case("route_no_antenna.log"))
+
+
+# DERATE
+def test_derate_must_be_early_and_late():
+    flow_bench.check_derate(case("derated.sdc"))
+    with pytest.raises(ReportError, match="early"):
+        flow_bench.check_derate(case("late_only.sdc"))
+
+
+# WHOLE RUN FOLDER
+def run_folder(tmp_path, drc_report="route_drc.rpt", route_log="route_dirty.log", skip=None):
+    reports = tmp_path / "reports/sky130hd/seq/base"
+    logs = tmp_path / "logs/sky130hd/seq/base"
+    results = tmp_path / "results/sky130hd/seq/base"
+    for folder in (reports, logs, results):
+        folder.mkdir(parents=True)
+    files = {
+        results / "6_final.sdc": "derated.sdc",
+        reports / "6_corners.rpt": "corners_missed.rpt",
+        logs / "5_2_route.log": route_log,
+        reports / "5_route_drc.rpt": drc_report,
+        reports / "drt_antennas.log": None,
+    }
+    for path, source in files.items():
+        if path.name == skip:
+            continue
+        if source:
+            shutil.copy(CASES / source, path)
+        else:
+            path.write_text("")
+    return tmp_path
+
+
+def test_figures_of_a_known_run(tmp_path):
+    values = flow_bench.figures(str(run_folder(tmp_path)))
+    assert values["setup_slack_ns"] == pytest.approx(-3.125, abs=1e-6)
+    assert values["hold_slack_ns"] == pytest.approx(-0.042, abs=1e-6)
+    assert values["violations"] == 4
+
+
+def test_drc_report_that_disagrees_with_the_log_is_refused(tmp_path):
+    with pytest.raises(ReportError, match="report lists 3"):
+        flow_bench.figures(str(run_folder(tmp_path, route_log="route_clean.log")))
+
+
+@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt", "drt_antennas.log", "6_final.sdc"])
+def test_missing_report_is_refused(tmp_path, name):
+    with pytest.raises(ReportError, match="missing report"):
+        flow_bench.figures(str(run_folder(tmp_path, skip=name)))
