@@ -83,3 +83,13 @@ clean:
 flow:
 	@echo "flow: flow/run_flow.sh, the stock OpenROAD flow (sky130hd) on rtl/seq.sv, slow and fast corners"
 	flow/run_flow.sh
+
+# The routed netlist as kit cells with the synthesised netlist's ports, for the top-level benches.
+.PHONY: seq-routed
+seq-routed: build/spice/seq_routed.spice
+
+build/spice/seq_routed.spice: flow/routed_spice.py build/flow/results/sky130hd/seq/base/6_final.v
+	python3 flow/routed_spice.py build/flow/results/sky130hd/seq/base/6_final.v $@
+
+build/flow/results/sky130hd/seq/base/6_final.v: rtl/seq.sv flow/config.mk flow/seq.sdc flow/report.tcl flow/run_flow.sh
+	flow/run_flow.sh

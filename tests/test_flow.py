@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -107,3 +108,37 @@ def test_drc_report_that_disagrees_with_the_log_is_refused(tmp_path):
 def test_missing_report_is_refused(tmp_path, name):
     with pytest.raises(ReportError, match="missing report"):
         flow_bench.figures(str(run_folder(tmp_path, skip=name)))
+
+
+# ROUTED NETLIST
+def convert(tmp_path, name):
+    output = tmp_path / "seq_routed.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "flow/routed_spice.py"), str(CASES / name), str(output)],
+                            capture_output=True, text=True)
+    return result, output
+
+
+def test_routed_netlist_keeps_the_synthesised_ports(tmp_path):
+    result, output = convert(tmp_path, "routed_small.v")
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in output.read_text().splitlines() if line and not line.startswith("*")]
+    assert lines[0] == [".SUBCKT", "seq", "clk", "enable", "run", "rst", "ready", "vddd", "vss"]
+    assert lines[-1] == [".ENDS", "seq"]
+    instances = {line[0]: line[1:] for line in lines[1:-1]}
+    assert instances["Xstate__DFF_PN0_"] == ["clk", "one", "net1", "vss", "vss", "vddd", "vddd", "state_q",
+                                            "sky130_fd_sc_hd__dfrtp_1"]
+    assert instances["Xoutput2"] == ["state_q", "vss", "vss", "vddd", "vddd", "rst", "sky130_fd_sc_hd__inv_1"]
+    assert instances["Xtie"][-2:] == ["open_tie_LO", "sky130_fd_sc_hd__conb_1"]
+    cells = (tmp_path / "seq_routed_cells.spice").read_text()
+    assert cells.count(".subckt ") == 5
+
+
+@pytest.mark.parametrize("name, words", [
+    ("routed_open_input.v", "input A is not connected"),
+    ("routed_renamed_port.v", "ports"),
+])
+def test_bad_routed_netlists_are_refused(tmp_path, name, words):
+    result, output = convert(tmp_path, name)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert not output.exists()
