@@ -105,6 +105,9 @@ def figures(work):
     if listed != counts["drc"]:
         raise ReportError(f"the router counted {counts['drc']} violations but its report lists {listed}")
     read(os.path.join(reports, "drt_antennas.log"))
+    layout_drc = read(os.path.join(reports, "6_drc_count.rpt")).strip()
+    if not layout_drc.isdigit():
+        raise ReportError(f"unparsed KLayout DRC count {layout_drc!r}")
 
     return {
         "setup_slack_ns": worst_slack(slacks, "setup"),
@@ -112,6 +115,7 @@ def figures(work):
         "drc_violations": counts["drc"],
         "antenna_violations": counts["antenna_nets"],
         "violations": counts["drc"] + counts["antenna_nets"],
+        "klayout_drc_violations": int(layout_drc),
     }
 
 

@@ -14,7 +14,7 @@ cd "$work"
 echo "flow: stock OpenROAD flow, sky130hd, seq, $cores cores, into $work"
 TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
-  > "$work/flow.log" 2>&1 || {
+  finish drc > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log"
     echo "flow: a step failed, log in $work/flow.log" >&2
     exit 1

@@ -81,6 +81,7 @@ def run_folder(tmp_path, drc_report="route_drc.rpt", route_log="route_dirty.log"
         logs / "5_2_route.log": route_log,
         reports / "5_route_drc.rpt": drc_report,
         reports / "drt_antennas.log": None,
+        reports / "6_drc_count.rpt": "drc_count.rpt",
     }
     for path, source in files.items():
         if path.name == skip:
@@ -97,6 +98,7 @@ def test_figures_of_a_known_run(tmp_path):
     assert values["setup_slack_ns"] == pytest.approx(-3.125, abs=1e-6)
     assert values["hold_slack_ns"] == pytest.approx(-0.042, abs=1e-6)
     assert values["violations"] == 4
+    assert values["klayout_drc_violations"] == 2
 
 
 def test_drc_report_that_disagrees_with_the_log_is_refused(tmp_path):
@@ -104,7 +106,15 @@ def test_drc_report_that_disagrees_with_the_log_is_refused(tmp_path):
         flow_bench.figures(str(run_folder(tmp_path, route_log="route_clean.log")))
 
 
-@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt", "drt_antennas.log", "6_final.sdc"])
+def test_garbled_klayout_count_is_refused(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "reports/sky130hd/seq/base/6_drc_count.rpt").write_text("grep: no such file\n")
+    with pytest.raises(ReportError, match="KLayout"):
+        flow_bench.figures(str(folder))
+
+
+@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt", "drt_antennas.log", "6_final.sdc",
+                                  "6_drc_count.rpt"])
 def test_missing_report_is_refused(tmp_path, name):
     with pytest.raises(ReportError, match="missing report"):
         flow_bench.figures(str(run_folder(tmp_path, skip=name)))
