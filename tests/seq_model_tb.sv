@@ -52,14 +52,14 @@ module seq_model_tb;
           $sformatf("sequence not held %s (run %b, rst %b, ready %b)", where, run, rst, ready));
   endtask
 
-  // READY may be high only while ENABLE is high and the model has settled.
-  always @(ready or settled or enable) begin
+  // READY may be high only while ENABLE is high, the model is out of reset and has settled.
+  always @(ready or settled or enable or rst) begin
     #(SETTLE);
     if (watching) begin
-      check_known("after a change of ready, settled or enable");
+      check_known("after a change of ready, settled, enable or rst");
       if (ready === 1'b1)
-        check(enable === 1'b1 && settled === 1'b1,
-              $sformatf("ready high with enable %b and settled %b", enable, settled));
+        check(enable === 1'b1 && rst === 1'b0 && settled === 1'b1,
+              $sformatf("ready high with enable %b, rst %b and settled %b", enable, rst, settled));
     end
   end
 
