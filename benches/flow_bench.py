@@ -5,7 +5,8 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-WORK = os.path.join(ROOT, "build/flow")
+# Under signoff the flow runs in the bench's own folder.
+WORK = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build")), "flow")
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 MAX_CORES = 2
