@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean
+.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean model
 
 all: seq seq-sim test
 
@@ -38,7 +38,7 @@ build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/seq.sv tests/seq_tb.sv
 
 # TESTS
-test: venv seq seq-sim
+test: venv seq seq-sim model
 	$(PYTHON) -m pytest -q tests
 
 # TOP-LEVEL CONVERSION AT TYPICAL
@@ -76,3 +76,11 @@ loop: venv
 
 clean:
 	rm -rf build
+
+# MODEL
+# The real-number loop model as a self-running Verilator binary, built by the same command that
+# python/cadtrilevel/model.py uses.
+model: build/model/model_tb
+
+build/model/model_tb: rtl/model/cadtrilevel_model.sv rtl/model/model_tb.sv python/cadtrilevel/model.py | venv
+	$(PYTHON) -m cadtrilevel.model build build/model

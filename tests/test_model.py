@@ -1,0 +1,150 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cadtrilevel import loop, model, ntf, spectrum
+from cadtrilevel.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "model"
+TYPICAL = CASES / "typical.txt"
+CLEAN = CASES / "clean.txt"   # no offsets, mismatch or noise, 120 dB of gain
+POINTS = 2 ** 16
+HALF_PERIOD_US = 1e6 / 256000 / 2
+RESET_CLOCKS = 4
+
+
+@pytest.fixture(scope="session")
+def binary():
+    try:
+        return model.binary()
+    except MeasureError:
+        return model.build()
+
+
+@pytest.fixture(scope="session")
+def coefficients():
+    return ntf.ciff_coefficients(ntf.synthesize())
+
+
+def edited(tmp_path, changes, drop=(), source=TYPICAL):
+    lines = []
+    for line in source.read_text().splitlines():
+        name = line.split()[0]
+        if name in drop:
+            continue
+        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# IDEAL LOOP AGAINST LOOP.PY
+def test_ideal_dc_codes_equal_the_python_loop(binary, coefficients, tmp_path):
+    level = 0.3141
+    _, codes = model.run(binary, tmp_path / "codes.txt", ideal=True, points=8192, dc_fs=level)
+    expected, _, _ = loop.simulate(np.full(8192, level), *coefficients)
+    assert np.array_equal(codes, expected)
+    assert codes.mean() == pytest.approx(level, abs=2e-3)
+
+
+def test_ideal_sine_codes_equal_the_python_loop(binary, coefficients, tmp_path):
+    figures, codes = model.run(binary, tmp_path / "codes.txt", ideal=True, points=POINTS,
+                               amplitude_dbfs=-3.0, frequency_hz=1000.0)
+    expected, x1, x2 = loop.simulate(loop.tone(-3.0, 1000.0, POINTS), *coefficients)
+    assert np.array_equal(codes, expected)
+    assert figures["x2_peak_v"] == pytest.approx(0.9 * np.max(np.abs(x2)), rel=1e-6)
+
+
+def test_ideal_sqnr_near_the_architecture(binary, tmp_path):
+    _, codes = model.run(binary, tmp_path / "codes.txt", ideal=True, points=POINTS,
+                         amplitude_dbfs=-3.0, frequency_hz=1000.0)
+    assert 88.0 < spectrum.sndr(codes, 1000.0).sndr_db < 95.0
+
+
+# PARAMETER FILE
+def test_missing_name_is_refused(binary, tmp_path):
+    params = edited(tmp_path, {}, drop=("cs1p",))
+    with pytest.raises(MeasureError, match="cs1p"):
+        model.run(binary, tmp_path / "codes.txt", params=params, points=256, dc_fs=0.1)
+
+
+def test_garbled_line_is_refused(binary, tmp_path):
+    params = edited(tmp_path, {"ci1p": "4.0e-12 pF"})
+    with pytest.raises(MeasureError, match="line 9"):
+        model.run(binary, tmp_path / "codes.txt", params=params, points=256, dc_fs=0.1)
+
+
+def test_missing_parameter_file_is_refused(binary, tmp_path):
+    with pytest.raises(MeasureError, match="cannot open"):
+        model.run(binary, tmp_path / "codes.txt", params=tmp_path / "none.txt", points=256,
+                  dc_fs=0.1)
+
+
+# CAPACITORS
+def test_doubled_ci1_halves_the_loop_coefficients(binary, coefficients, tmp_path):
+    # Doubling Ci1 halves k1, and with it a1 and a2 as the summing array sees them. The peak
+    # of x1 is a sensitive figure of the weakened loop, so the file holds no other error.
+    a1, a2 = coefficients
+    u = loop.tone(-3.0, 1000.0, 8192)
+    peaks = {}
+    for name, ci1, scale in (("drawn", "4.0e-12", 1.0), ("doubled", "8.0e-12", 0.5)):
+        params = edited(tmp_path, {"ci1p": ci1, "ci1n": ci1}, source=CLEAN)
+        figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=8192,
+                               amplitude_dbfs=-3.0, frequency_hz=1000.0)
+        _, x1, _ = loop.simulate(u, scale * a1, scale * a2, k1=scale * ntf.K1)
+        peaks[name] = figures["x1_peak_v"]
+        assert figures["x1_peak_v"] == pytest.approx(0.9 * np.max(np.abs(x1)), rel=0.01)
+    assert peaks["doubled"] / peaks["drawn"] == pytest.approx(0.455, abs=0.01)
+
+
+def test_mismatch_follows_the_seed(binary, tmp_path):
+    runs = [model.run(binary, tmp_path / "codes.txt", params=TYPICAL, seed=seed, points=4096,
+                      amplitude_dbfs=-3.0, frequency_hz=1000.0)[1] for seed in (1, 1, 2)]
+    assert np.array_equal(runs[0], runs[1])
+    assert not np.array_equal(runs[0], runs[2])
+
+
+def test_noise_lowers_the_sndr(binary, tmp_path):
+    result = {}
+    for noise in (False, True):
+        _, codes = model.run(binary, tmp_path / "codes.txt", params=TYPICAL, noise=noise,
+                             points=POINTS, settle=512, amplitude_dbfs=-3.0, frequency_hz=1000.0)
+        result[noise] = spectrum.sndr(codes, 1000.0).sndr_db
+
+    # The typed file holds 2.7e-10 V^2 of in-band thermal and flicker noise.
+    signal = (0.9 * 10 ** (-3 / 20)) ** 2 / 2
+    quiet = signal / 10 ** (result[False] / 10)
+    expected = 10 * np.log10(signal / (quiet + (1.6e-8 + 6.4e-9) / 128 + 4e-11))
+    assert result[True] == pytest.approx(expected, abs=1.0)
+
+
+# WAKE
+def test_settled_after_the_bias(binary, tmp_path):
+    figures, _ = model.run(binary, tmp_path / "codes.txt", params=TYPICAL, points=16, dc_fs=0.0)
+    assert figures["settled_us"] == pytest.approx(4.1, abs=1e-3)
+
+
+def test_settled_after_a_large_common_mode_step(binary, tmp_path):
+    params = edited(tmp_path, {})
+    params.write_text(params.read_text() + "cm_step_v = 0.023\ncm_tau_s = 1e-6\n")
+    figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=16, dc_fs=0.0)
+    release = HALF_PERIOD_US * (1 + 2 * RESET_CLOCKS)
+    assert figures["settled_us"] == pytest.approx(release + np.log(2.3), abs=1e-3)
+
+
+# ICARUS
+def test_icarus_gives_the_same_codes(binary, tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, model.SOURCES)], check=True)
+    arguments = [f"+params={TYPICAL}", "+points=1024", "+amplitude_dbfs=-3", "+frequency_hz=1000"]
+    subprocess.run(["vvp", "-n", str(image), *arguments, f"+codes={tmp_path / 'icarus.txt'}"],
+                   check=True, capture_output=True)
+    subprocess.run([str(binary), *arguments, f"+codes={tmp_path / 'verilator.txt'}"], check=True,
+                   capture_output=True)
+    assert np.array_equal(spectrum.read_codes(tmp_path / "icarus.txt", 1024),
+                          spectrum.read_codes(tmp_path / "verilator.txt", 1024))
