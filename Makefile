@@ -84,3 +84,4 @@ model: build/model/model_tb
 
 build/model/model_tb: rtl/model/cadtrilevel_model.sv rtl/model/model_tb.sv python/cadtrilevel/model.py | venv
 	$(PYTHON) -m cadtrilevel.model build build/model
+	touch $@

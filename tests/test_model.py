@@ -148,3 +148,47 @@ def test_icarus_gives_the_same_codes(binary, tmp_path):
                    capture_output=True)
     assert np.array_equal(spectrum.read_codes(tmp_path / "icarus.txt", 1024),
                           spectrum.read_codes(tmp_path / "verilator.txt", 1024))
+
+
+# ONE STEP OF THE FIRST INTEGRATOR
+# From reset, code 0 at 0.45 FS, so the first clock moves x1 by k1 u = 0.2025 V when ideal.
+STEP_LEVEL = 0.45
+
+
+def first_step(binary, tmp_path, changes):
+    params = edited(tmp_path, changes, source=CLEAN)
+    figures, codes = model.run(binary, tmp_path / "codes.txt", params=params, points=1,
+                               dc_fs=STEP_LEVEL)
+    assert list(codes) == [0]
+    return figures["x1_high_v"]
+
+
+def test_first_step_is_k1_u(binary, tmp_path):
+    assert first_step(binary, tmp_path, {}) == pytest.approx(0.5 * 0.9 * STEP_LEVEL, rel=1e-5)
+
+
+def test_finite_gain_shortens_the_step(binary, tmp_path):
+    # Cs1 + Cd1 + Ci1 = 8 pF sit on the virtual ground, whose error is x1 / A.
+    changes = {f"ota1_gain_db_{point}": 40 for point in range(1, 6)}
+    expected = 0.9 * STEP_LEVEL * 2.0 / (4.0 + 8.0 / 100)
+    assert first_step(binary, tmp_path, changes) == pytest.approx(expected, rel=1e-5)
+
+
+def test_linear_settling(binary, tmp_path):
+    tau = 0.95e-6
+    changes = {"ota1_ugf_hz": 1 / (2 * np.pi * tau)}
+    expected = 0.5 * 0.9 * STEP_LEVEL * (1 - np.exp(-1.9e-6 / tau))
+    assert first_step(binary, tmp_path, changes) == pytest.approx(expected, rel=1e-5)
+
+
+def test_slew_limit(binary, tmp_path):
+    # Each half-circuit slews at half the differential rate for the whole of phase 2.
+    changes = {"ota1_slew_vps": 1e5}
+    assert first_step(binary, tmp_path, changes) == pytest.approx(1e5 * 1.9e-6, rel=1e-5)
+
+
+def test_integrator_offset_moves_the_mean(binary, tmp_path):
+    params = edited(tmp_path, {"integ1_offset_v": 9e-3}, source=CLEAN)
+    figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=POINTS,
+                           settle=512, dc_fs=0.25)
+    assert figures["mean_code"] == pytest.approx(0.26, abs=5e-4)

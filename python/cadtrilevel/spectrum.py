@@ -4,14 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.signal import windows
 
 from cadtrilevel.measure import MeasureError
 
 CLOCK_HZ = 256000.0
 OSR = 128
 POINTS = 2 ** 16
-WINDOW = "hann"
 
 # A Hann window puts a tone that sits exactly on bin k into bins k - 1, k and k + 1 alone, and
 # the DC level into bins 0 and 1.
@@ -69,10 +67,14 @@ def signal_bin(frequency, clock, points):
     return k
 
 
+def hann(points):
+    """Periodic Hann window, the one whose bins a coherent tone does not leak beyond."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+
+
 def power_spectrum(values):
     values = np.asarray(values, dtype=float)
-    window = windows.get_window(WINDOW, len(values), fftbins=True)
-    return np.abs(np.fft.rfft(values * window)) ** 2
+    return np.abs(np.fft.rfft(values * hann(len(values)))) ** 2
 
 
 def sndr(values, frequency, clock=CLOCK_HZ, osr=OSR):

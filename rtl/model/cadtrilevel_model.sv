@@ -99,26 +99,21 @@ module cadtrilevel_model (
     $fclose(file);
   endtask
 
-  function automatic bit has_parameter(input string name);
-    for (int index = 0; index < parameter_count; index++)
-      if (parameter_names[index] == name)
-        return 1'b1;
-    return 1'b0;
-  endfunction
-
-  // A missing name stops a normal run; the ideal loop takes its own value instead.
+  // The ideal loop takes its own values and ignores the file. A missing name stops a normal run.
   function automatic real value_of(input string name, input real ideal_value);
+    if (ideal)
+      return ideal_value;
     for (int index = 0; index < parameter_count; index++)
       if (parameter_names[index] == name)
         return parameter_values[index];
-    if (!ideal)
-      $fatal(1, "cadtrilevel_model: parameter %s is missing", name);
+    $fatal(1, "cadtrilevel_model: parameter %s is missing", name);
     return ideal_value;
   endfunction
 
   function automatic real optional_value_of(input string name, input real default_value);
-    if (has_parameter(name))
-      return value_of(name, default_value);
+    for (int index = 0; index < parameter_count; index++)
+      if (parameter_names[index] == name)
+        return parameter_values[index];
     return default_value;
   endfunction
 
