@@ -192,3 +192,12 @@ def test_integrator_offset_moves_the_mean(binary, tmp_path):
     figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=POINTS,
                            settle=512, dc_fs=0.25)
     assert figures["mean_code"] == pytest.approx(0.26, abs=5e-4)
+
+
+def test_large_mismatch_keeps_the_loop_converting(binary, tmp_path):
+    # Half circuits with unequal capacitors drive a common mode that the CMFB must remove.
+    params = edited(tmp_path, {"mim_sigma": 0.01})
+    figures, codes = model.run(binary, tmp_path / "codes.txt", params=params, points=POINTS,
+                               settle=512, amplitude_dbfs=-3.0, frequency_hz=1000.0)
+    assert figures["x2_peak_v"] < 0.7
+    assert spectrum.sndr(codes, 1000.0).sndr_db > 80.0

@@ -399,8 +399,13 @@ module cadtrilevel_model (
       o2[1] = integrate2(1, o1[1], o2[1], x2);
       o1[0] = integrate1(0, sample_p, dac_p, o1[0], x1_old);
       o1[1] = integrate1(1, sample_n, -dac_p, o1[1], x1_old);
+      // The CMFB holds both output common modes at VCM, so the halves keep only x1 and x2.
       x1 = o1[0] - o1[1];
       x2 = o2[0] - o2[1];
+      o1[0] = x1 / 2.0;
+      o1[1] = -x1 / 2.0;
+      o2[0] = x2 / 2.0;
+      o2[1] = -x2 / 2.0;
     end
   end
 
