@@ -118,7 +118,9 @@ module model_tb;
     $display("clocks = %0d", points);
     $display("mean_code = %.6f", real'(sum) / points);
     $display("both_high = %0d", both_high);
-    x1_peak = x1_high > -x1_low ? x1_high : -x1_low;
+    x1_peak = x1_high;
+    if (-x1_low > x1_peak)
+      x1_peak = -x1_low;
     $display("x1_peak_v = %.6f", x1_peak);
     $display("x1_high_v = %.6f", x1_high);
     $display("x1_low_v = %.6f", x1_low);
