@@ -118,10 +118,10 @@ module cadtrilevel_model (
   endfunction
 
   // RANDOM DRAWS
-  // The draws come from a xorshift64* generator and a Box-Muller step, because $dist_normal in
-  // the clocked block repeated one draw per clock under version 5.046 of the Verilator build
-  // unless its seed variable was read elsewhere. The integer steps and the C library repeat
-  // exactly in both simulators.
+  // The draws come from a xorshift64* generator and a Box-Muller step. With $dist_normal the
+  // build of version 5.046 gave other codes than Icarus, and noise that barely moved the SNDR,
+  // unless another process read the seed or the noise. The integer steps and the C library
+  // repeat exactly in both simulators.
   function automatic real uniform_draw(input int stream);
     longint unsigned state;
     state = random_state[stream];
@@ -420,6 +420,7 @@ module cadtrilevel_model (
   bit  enable_seen;
   bit  rst_seen;
 
+  // Whichever of this block and the waiting process runs first at time zero, settled ends low.
   initial begin
     settled = 1'b0;
     settle_time = -1.0;

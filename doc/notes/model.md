@@ -48,7 +48,7 @@ The summing node of each side of each array, reset to VCM in phase 2, moves in p
 
 with the threshold plate at t = −vref/2 (REFN) on the p side and +vref/2 (REFP) on the n side. The first array takes the p inputs on its p side and decides y > 1/2; the second takes them swapped and decides y < −1/2. A comparator decides high when sp − sn exceeds its trip point, which is its offset (comp1_offset_v for DP, comp2_offset_v for DN) plus comp_hysteresis_v after a stored high. The DAC takes v = +1 when DP is high and DN low, −1 for the reverse, and 0 otherwise, so DP acts only while DN is low and DN only while DP is low.
 
-Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 count 4 units, Ci1 8 and Cs2 half a unit. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise. The draws come from a xorshift64* generator with a Box-Muller step, which repeats exactly in Verilator and Icarus. $dist_normal was dropped because, in the Verilator build, the noise it gave in the clocked block repeated one draw each clock unless the seed variable was read elsewhere (the codes of a run with and without a probe of that variable differed).
+Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 count 4 units, Ci1 8 and Cs2 half a unit. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise. The draws come from a xorshift64* generator with a Box-Muller step, which repeats exactly in Verilator and Icarus. $dist_normal was dropped because the Verilator build gave other codes than Icarus with it, and noise that moved the SNDR by 0.1 dB against 4 dB with Icarus, unless another process read the seed or the noise value (the codes of runs with and without such a probe differed, and Icarus agreed with the probed runs).
 
 ## Parameters
 
