@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean model
+.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean model plots spectrum
 
 all: seq seq-sim test
 
@@ -102,3 +102,23 @@ model: build/model/model_tb
 build/model/model_tb: rtl/model/cadtrilevel_model.sv rtl/model/model_tb.sv python/cadtrilevel/model.py | venv
 	$(PYTHON) -m cadtrilevel.model build build/model
 	touch $@
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last whole sign-off run and from model runs on its parameters.
+plots: venv model
+	@echo "plots: model spectrum, wake-up, DC transfer and SNDR sweeps from build/signoff/cadtrilevel/spec into doc/"
+	$(PYTHON) -m cadtrilevel.datasheet build/signoff/cadtrilevel/spec doc
+
+# TRANSISTOR SPECTRUM
+# About an hour of CPU for each corner, outside CI.
+SPECTRUM_CORNERS := tt ss_cold
+spectrum: venv seq-routed layout model
+	@for corner in $(SPECTRUM_CORNERS); do \
+	  echo "spectrum: 2048-clock transistor run at $$corner (about an hour of CPU)"; \
+	  signoff sim scripts/spectrum.toml spectrum --corner $$corner --out build/spectrum_$$corner || exit 1; \
+	  echo "spectrum: model bench at $$corner for its parameters"; \
+	  signoff sim signoff/cadtrilevel.toml model --corner $$corner --out build/spectrum_model_$$corner || exit 1; \
+	  $(PYTHON) -m cadtrilevel.transistor_spectrum $$corner build/spectrum_$$corner/spec/spectrum/$$corner \
+	    build/spectrum_model_$$corner/spec/model/$$corner/params.txt doc/spectrum_$$corner.png \
+	    | tee build/spectrum_$$corner.txt || exit 1; \
+	done

@@ -10,6 +10,7 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
+from cadtrilevel import model
 from cadtrilevel.measure import MeasureError, windowed_means
 from measure import DC_SETTLE, WINDOW, codes_after_ready
 
@@ -59,13 +60,17 @@ def transistor_run(folder, dc_fs):
 
 # MODEL RUN
 def model_run(folder, dc_fs, clocks):
-    """Codes of the model at this corner, noise off, from the first clock after READY."""
-    from cadtrilevel import model
+    """Codes of the model at this corner with its noise off, from the first code read after READY.
 
+    The transistor runs are noiseless. Their first code after READY is the decision of the second
+    clock out of reset, so the model's first clock is dropped.
+    """
     params = os.path.join(folder, "params.txt")
     subprocess.run([sys.executable, "-m", "cadtrilevel.blocks", params], cwd=folder, check=True,
                    env=dict(os.environ, PYTHONPATH=os.path.join(ROOT, "python")))
-    return model.dc_codes(params, dc_fs, clocks, folder)
+    _, codes = model.run(model.binary(), os.path.join(folder, "model_codes.txt"), params=params,
+                         noise=False, points=clocks, settle=1, dc_fs=dc_fs, cwd=folder)
+    return codes
 
 
 def main():

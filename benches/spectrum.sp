@@ -5,7 +5,7 @@ cadtrilevel transistor spectrum, 2048 clocks of a -3 dBFS 625 Hz sine
 .include $ROOT/benches/top_bench.inc
 
 * INPUT
-* 625 Hz is exactly 5 cycles of a 2048-clock record, and its third harmonic falls in band.
+* 625 Hz is exactly 5 cycles of a 2048-clock record, and leaves band bins on both sides of the tone.
 vinp inp_src 0 sin(0.9 {amplitude*0.45} 625)
 rinp inp_src inp 1k
 vinn inn_src 0 sin(0.9 {-amplitude*0.45} 625)
