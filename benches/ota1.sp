@@ -169,6 +169,46 @@ let ugf_mhz = ac2.ugf/1e6
 let cm_ugf_khz = cmugf/1e3
 print gain_db pm_deg cm_pm_deg idd_ua ugf_mhz cm_ugf_khz
 
+* GAIN OVER THE SWING
+* DC currents at the virtual grounds push each output 0.25 V from VCM through the 1 Gohm
+* feedback resistors, one way and then the other, with the CMFB node free again. The gain
+* is read as above at each point, and gain_swing_db is the smallest of the three.
+alter rforce 1e15
+alter vforce dc = 0
+alter @vforce[acmag] = 0
+alter @iop[acmag] = 0
+alter @ion[acmag] = 0
+alter @igp[acmag] = 0.5
+alter @ign[acmag] = 0.5
+alter @ign[acphase] = 180
+set gain_centre = $&gain_db
+setplot const
+let gain_swing_db = $gain_centre
+let vod_swing_v = 1
+compose push values (-0.25n) 0.25n
+let point = 0
+while point < 2
+  let current = push[point]
+  alter @igp[dc] = $&current
+  let current = -push[point]
+  alter @ign[dc] = $&current
+  op
+  let vod = abs(v(outp) - v(outn))
+  set vod = $&vod
+  ac lin 1 0.1 0.1
+  let gain = db((v(outp) - v(outn))/(v(vgp) - v(vgn)))
+  set gain = $&gain
+  setplot const
+  if $gain lt gain_swing_db
+    let gain_swing_db = $gain
+  end
+  if $vod lt vod_swing_v
+    let vod_swing_v = $vod
+  end
+  let point = point + 1
+end
+print gain_swing_db vod_swing_v
+
 * CPU TIME
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt

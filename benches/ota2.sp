@@ -31,6 +31,11 @@ vinjn fbn outn dc 0 ac 0.5 180
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
+* TEST CURRENTS
+* Zero but for the gain over the swing at the end.
+igp 0 inp dc 0
+ign 0 inn dc 0
+
 * INTEGRATING-PHASE NETWORK
 xcip fbp inn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 xcin fbn inp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
@@ -135,6 +140,46 @@ let idd_ua = 1e6*op1.iddop
 let ugf_mhz = ac2.ugf/1e6
 let cm_ugf_khz = cmugf/1e3
 print gain_db pm_deg cm_pm_deg idd_ua ugf_mhz cm_ugf_khz
+
+* GAIN OVER THE SWING
+* DC currents at the inputs push each output 0.25 V from VCM through the 1 Tohm feedback
+* resistors, one way and then the other, with cmc free again. The gain is read with the
+* voltage injection as above, and gain_swing_db is the smallest of the three points.
+alter rforce 1e15
+alter vforce dc = 0
+alter @vforce[acmag] = 0
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 180
+set gain_centre = $&gain_db
+setplot const
+let gain_swing_db = $gain_centre
+let vod_swing_v = 1
+compose push values (-0.25p) 0.25p
+let point = 0
+while point < 2
+  let current = push[point]
+  alter @igp[dc] = $&current
+  let current = -push[point]
+  alter @ign[dc] = $&current
+  op
+  let vod = abs(v(outp) - v(outn))
+  set vod = $&vod
+  ac lin 1 0.1 0.1
+  let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+  set gain = $&gain
+  setplot const
+  if $gain lt gain_swing_db
+    let gain_swing_db = $gain
+  end
+  if $vod lt vod_swing_v
+    let vod_swing_v = $vod
+  end
+  let point = point + 1
+end
+print gain_swing_db vod_swing_v
 
 * CPU TIME
 shell python3 $ROOT/benches/cpu_time.py
