@@ -14,13 +14,17 @@ vclr clr 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 * CLK edge first + k * period.
 vcclk cclk 0 $CCLK
 
-* SHORT STEPS THROUGH THE TEST DECISIONS
+* SHORT STEPS THROUGH EVERY DECISION
 * A breakpoint every 0.08 ns from the CLK edge until 4 ns after cclk falls holds the steps
 * below 0.04 ns. Small inputs decide with the wrong sign in steps of 0.08 ns and more
 * (comparator offset bench note).
+vfine1 fine1 0 pulse(0 1 {first-0.5n} 0.08n 0.08n 0.08n 0.32n {pulses})
 vfine2 fine2 0 pulse(0 1 {first+period-0.5n} 0.08n 0.08n 0.08n 0.32n {pulses})
+vfine3 fine3 0 pulse(0 1 {first+2*period-0.5n} 0.08n 0.08n 0.08n 0.32n {pulses})
 vfine4 fine4 0 pulse(0 1 {first+3*period-0.5n} 0.08n 0.08n 0.08n 0.32n {pulses})
+rfine1 fine1 0 1
 rfine2 fine2 0 1
+rfine3 fine3 0 1
 rfine4 fine4 0 1
 
 * INPUT LEVELS
@@ -88,13 +92,13 @@ while trial < 11
   alter vlevel4 dc = $&test_zero
   tran 0.1n 14.42u 0 50n
   let late = first + 150n
-  meas tran q_store_plus find v(q) at=$&late
+  meas tran q_store_plus find v(q) at=$&late > /dev/null
   let late = first + period + 150n
-  meas tran q_plus find v(q) at=$&late
+  meas tran q_plus find v(q) at=$&late > /dev/null
   let late = first + 2*period + 150n
-  meas tran q_store_zero find v(q) at=$&late
+  meas tran q_store_zero find v(q) at=$&late > /dev/null
   let late = first + 3*period + 150n
-  meas tran q_zero find v(q) at=$&late
+  meas tran q_zero find v(q) at=$&late > /dev/null
   set q_store_plus = $&q_store_plus
   set q_plus = $&q_plus
   set q_store_zero = $&q_store_zero

@@ -68,6 +68,7 @@ echo "band = whole"
 print all
 setplot const
 destroy all
+* The signal band starts at 10 Hz, where the flicker budget starts.
 noise v(charge) vcm dec 20 10 1k 1
 echo "band = signal"
 print all

@@ -25,7 +25,7 @@ CLOCK_PERIOD = 3.90625e-6
 RECORDED_FALL = 0.2e-6 + 2e-9 + 1.951e-6 + 2 * CLOCK_PERIOD
 RECORD_SPAN = 40e-9
 HYSTERESIS_FIRST = 2.5e-6
-FINE_STEP = 0.32e-9
+FINE_PERIOD = 0.32e-9
 PULSE_TOLERANCE = 2e-3
 
 SPICEINIT = """set num_threads=1
@@ -306,9 +306,9 @@ class Decks:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         log = logfile.read_text()
-        code = os.waitstatus_to_exitcode(status)
         if code != 0:
             raise BlocksError(f"{name}: ngspice exited with {code}")
         converged = "stepping completed" in log
@@ -460,7 +460,7 @@ def hysteresis(decks, pulse):
     offsets, levels, fall = pulse
     tokens = {"$CCLK": repeated_pulse(offsets, levels, HYSTERESIS_FIRST, CLOCK_PERIOD, 4),
               "$PARAMS": f".param period={CLOCK_PERIOD} first={HYSTERESIS_FIRST} "
-                          f"pulses={int(math.floor((fall + 4.5e-9) / FINE_STEP)) + 1}"}
+                          f"pulses={int(math.floor((fall + 4.5e-9) / FINE_PERIOD)) + 1}"}
     found = figures(decks.run("comp_hysteresis.sp", tokens=tokens))
     if figure(found, "stored_ok", "comp_hysteresis") != 1 or figure(found, "bracketed", "comp_hysteresis") != 1:
         raise BlocksError("comp_hysteresis: a stored code was not set, or a trip point is not within 1 mV")
