@@ -35,7 +35,7 @@ xbias ibias en vdda 0 vbp vbpc vbnc vbn bias
 
 * FIRST INTEGRATOR
 * The outputs are held at AC ground by 1 F, so the OTA current does not reach the virtual
-* grounds and the admittance there is that of the capacitors alone.
+* grounds, and the admittance there is that of the capacitance on them alone.
 xint1 inp inn x1p x1n vg1p vg1n sp spb sn snb sz szb refp refn vcm vdda 0
 + vbp vbpc vbnc vbn ph1 ph1b ph1e ph2 ph2b ph2e rst rstb integ1
 chold1p x1p 0 1
