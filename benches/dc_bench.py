@@ -32,7 +32,7 @@ def transistor_run(folder, dc_fs):
         title, body = handle.read().split("\n", 1)
     if ".param dc_fs=0.5" not in body:
         raise MeasureError("benches/dc.sp has no '.param dc_fs=0.5' line to set the input")
-    body = body.replace(".param dc_fs=0.5", f".param dc_fs={dc_fs}").replace("$ROOT", ROOT)
+    body = body.replace(".param dc_fs=0.5", f".param dc_fs={dc_fs}")
     deck = os.path.join(folder, "transistors.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {environment('SIGNOFF_HEADER')}\n"
@@ -40,7 +40,8 @@ def transistor_run(folder, dc_fs):
 
     log = os.path.join(folder, "transistors.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, ROOT=ROOT))
     with open(log) as handle:
         lines = handle.read().splitlines()
     errors = [line for line in lines if NGSPICE_ERROR.search(line)]

@@ -256,3 +256,56 @@ yet, the case stands in ``signoff/pending`` under its own key.
        against the sign of its input, and the three sine runs (note Code latch flips); ``dc`` and
        ``sine`` rows, met at every corner in the clean-clone run of commit ea30d28, and the 16
        samples of ``make mismatch``, all measured.
+   * - 27
+     - OTA gain over the swing. The ota1 and ota2 benches read the gain with the outputs at VCM
+       only, while x1p reaches 1.099 V at +0.5 FS at ss_cold. With the outputs pushed 0.25 V per
+       side, ota1 reads 71.9, 72.8 and 69.5 dB at ss_cold, tt and ff_hot against 73.4, 74.1 and
+       71.3 dB at VCM, and 67.7 dB at ff_hot with 0.3 V.
+     - costs margin
+     - The ota1 and ota2 benches print the smallest gain over VCM and VCM ± 0.25 V per side, and
+       the model takes each OTA's gain at nine output voltages. The dc and sine decks print the
+       highest and lowest of x1p, x1n, x2p and x2n after READY.
+     - Project row ``ota1_gain_swing`` (66 dB, extracted), ``gain_swing_db`` of the ota2 bench,
+       the model's parameter file at every corner (note OTA gain over the output swing).
+   * - 28
+     - Comparator as the loop drives it. The comp bench clocked the comparator with an ideal
+       50 ns pulse, while the loop gives it cclk of 2.2 to 7.9 ns, and the offset bench always
+       started from a cleared code, so hysteresis from the capture flag's agreeing branch was
+       never measured.
+     - hides faults
+     - The comp bench is clocked by the clock generator, finds the trip point after a stored +1
+       and after a stored 0, and prints the window minus the decision time for 0.1 mV. The model
+       takes the offsets of two fixed seeds and the hysteresis from the same method.
+     - ``comp`` bench (hysteresis 0.0039 mV, one bisection step, at every corner), project row
+       ``comp_window`` (pending at 1.30 ns at ff_hot until a longer window is built), note
+       Comparator bench on the clock generator.
+   * - 29
+     - Comparator kickback against the CMFB sample. The comparators evaluate while the late phase
+       1 still ties the summing arrays to x1 and x2 and so to the OTAs' CMFB capacitors. With the
+       8/0.9 pair the x2 common mode rose by 24 mV and the wake rows missed.
+     - costs margin
+     - None yet. One wake run at tt with each pair size shows the path: x2's common mode moves by
+       8 mV on average inside the comparator window with the 8/0.9 pair, and ota2's cmc by 3.4 mV,
+       against 0.8 and -0.1 mV with the 4/0.6 pair. The StrongARM stays at 4/0.6.
+     - Two wake runs at tt, ENABLE at phase 0.48, integ1 extracted (comparator offset note,
+       section Kickback against the CMFB sample).
+   * - 30
+     - DC figure and spread. The dc bench took one window start, so a figure that moves by
+       0.3% FS with the step choices showed as a single number, and the model had nothing to be
+       compared with at the same starts.
+     - hides faults
+     - The dc bench is a command bench: it runs the transistor deck, the block runs and the model
+       at the same corner and input, and prints the worst, mean and spread of the windowed error
+       over every window start after 32 settling clocks, for both. The agreement compares the two
+       means at the same starts.
+     - ``dc_mean`` (worst start) and ``model_agreement`` at both signs and every corner, and at
+       ss_cold with passives low outside CI (Crossings record).
+   * - 31
+     - Noise budget. The .noise estimates of the first integrator put ota1's thermal noise at
+       twice its share at ff_hot (1.01e-10 against 0.5e-10 V² in band) and its flicker 40% over,
+       so thermal noise uses the whole of its total at ff_hot.
+     - costs margin
+     - None. kT/C comes in below its estimate, and the model still meets the SNDR row at every
+       corner with 1.9 dB to spare at ff_hot. A wider pair and larger sampling capacitors are the
+       remedies if margin is needed.
+     - ``model`` bench at every corner (note First-integrator noise against its budget).

@@ -19,6 +19,7 @@ POINTS = 2048
 SETTLE_CLOCKS = 64
 TONE_HZ = 625.0
 AMPLITUDE_DBFS = -3.0
+RECORDS = 15
 
 
 def transistor_codes(folder):
@@ -82,10 +83,22 @@ def main(argv=None):
                                amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ)
     noisy = spectrum.sndr(noisy_codes, TONE_HZ, clock=1 / PERIOD)
 
+    # With four noise bins in the band, a 2048-clock SNDR scatters by several dB from record to
+    # record. The model's scatter over later records of the same run shows how much.
+    later = []
+    for start in range(1, RECORDS + 1):
+        _, codes_later = model.run(model.binary(), folder / "model_later_codes.txt", params=args.params,
+                                   noise=False, points=POINTS, settle=SETTLE_CLOCKS + 1 + start * POINTS,
+                                   amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ)
+        later.append(spectrum.sndr(codes_later, TONE_HZ, clock=1 / PERIOD).sndr_db)
+
     print(f"corner = {args.corner}")
     print(f"transistor_sndr_db = {transistors.sndr_db:.2f}")
     print(f"model_sndr_db = {modelled.sndr_db:.2f}")
     print(f"model_noise_sndr_db = {noisy.sndr_db:.2f}")
+    print(f"model_later_records = {RECORDS}")
+    print(f"model_later_min_sndr_db = {min(later):.2f}")
+    print(f"model_later_max_sndr_db = {max(later):.2f}")
     print(f"wrong_decisions = {len(wrong)}")
     print(f"wrong_largest_input_mv = {1e3 * sizes[wrong].max() if len(wrong) else 0.0:.3f}")
 
