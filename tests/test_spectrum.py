@@ -77,6 +77,20 @@ def test_record_tone_off_the_stated_bin_is_refused():
         spectrum.sndr(record, 85 * CLOCK / POINTS)
 
 
+def test_small_tone_on_its_bin_is_measured():
+    # Its noise bins stand near -47 dBc, which the -60 dBc guard alone would take for leakage.
+    amplitude, sigma = 5e-5, 2.5e-5
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 / 128))
+    record = tone(amplitude, 85) + white(sigma)
+    assert spectrum.sndr(record, 85 * CLOCK / POINTS).sndr_db == pytest.approx(expected, abs=0.5)
+
+
+def test_small_tone_off_its_bin_is_still_refused():
+    record = tone(5e-4, 330.0 * POINTS / CLOCK) + white(1e-7)
+    with pytest.raises(MeasureError):
+        spectrum.sndr(record, 85 * CLOCK / POINTS)
+
+
 def test_tone_outside_the_band_is_refused():
     with pytest.raises(MeasureError, match="above the band edge"):
         spectrum.sndr(tone(0.5, 300) + white(1e-3), 300 * CLOCK / POINTS)

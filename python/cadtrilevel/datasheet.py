@@ -17,7 +17,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SETTLE_CLOCKS = 512
 TONE_BIN = 256
 LOW_TONE_BIN = 85
-AMPLITUDES_DBFS = np.arange(-90.0, 0.1, 5.0)
+AMPLITUDES_DBFS = np.arange(-80.0, 0.1, 5.0)
 DC_CLOCKS = 289
 DC_SETTLE = 32
 WINDOW = 256
@@ -70,9 +70,16 @@ def sndr_sweep(executable, work, parameter_file, bin_number):
         _, codes = model.run(executable, work / "sweep_codes.txt", params=parameter_file,
                              points=spectrum.POINTS, settle=SETTLE_CLOCKS,
                              amplitude_dbfs=float(amplitude), frequency_hz=frequency)
-        values.append(spectrum.sndr(codes, frequency).sndr_db)
-        print(f"datasheet: SNDR at {amplitude:.0f} dBFS, bin {bin_number}, {parameter_file.parent.name}",
-              flush=True)
+        # A tone near the noise floor or past overload is refused by the measurement, and the
+        # plot leaves that point out, saying so.
+        try:
+            values.append(spectrum.sndr(codes, frequency).sndr_db)
+            said = f"{values[-1]:.2f} dB"
+        except MeasureError as error:
+            values.append(np.nan)
+            said = f"not measured, left out of the plot: {error}"
+        print(f"datasheet: SNDR at {amplitude:.0f} dBFS, bin {bin_number}, "
+              f"{parameter_file.parent.name}: {said}", flush=True)
     return np.array(values)
 
 

@@ -17,9 +17,12 @@ SIGNAL_HALF_WIDTH = 1
 DC_BINS = 2
 
 # Bins k +- 2 and k +- 3 hold only noise when the tone is on its bin. A tone half a bin off
-# leaks about -35 dBc into them, far above any noise the modulator leaves there.
+# leaks about -35 dBc into them. They are refused only when they stand both above -60 dBc and
+# 20 dB above the median noise bin, because a small tone on its bin has noise there that is
+# above -60 dBc of itself.
 LEAKAGE_BINS = (2, 3)
 LEAKAGE_LIMIT_DBC = -60.0
+LEAKAGE_OVER_NOISE_DB = 20.0
 
 
 @dataclass(frozen=True)
@@ -109,10 +112,12 @@ def sndr(values, frequency, clock=CLOCK_HZ, osr=OSR):
     if largest not in signal_bins:
         raise MeasureError(f"the largest in-band component sits at bin {largest}, not at the tone "
                            f"on bin {k}")
+    floor = np.median(spectrum[noise_bins])
     for offset in LEAKAGE_BINS:
         for side in (-1, 1):
             ratio = spectrum[k + side * offset] / spectrum[k]
-            if ratio > 10 ** (LEAKAGE_LIMIT_DBC / 10):
+            over_floor = spectrum[k + side * offset] / floor
+            if ratio > 10 ** (LEAKAGE_LIMIT_DBC / 10) and over_floor > 10 ** (LEAKAGE_OVER_NOISE_DB / 10):
                 raise MeasureError(f"bin {k + side * offset} is {10 * np.log10(ratio):.1f} dBc, "
                                    "so the tone is not on its bin")
 

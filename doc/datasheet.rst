@@ -1,0 +1,389 @@
+cadtrilevel
+===========
+
+Second-order tri-level delta-sigma modulator, SKY130 1.8 V
+-----------------------------------------------------------
+
+cadtrilevel is a switched-capacitor delta-sigma modulator macro for the sensor input of a
+microcontroller. It converts a differential input of up to ±0.9 V into a three-level bitstream at
+256 kHz, for a 1 kHz band at an oversampling ratio of 128. It wakes from a leakage-only power-down
+in under 20 us, converts for a few milliseconds and powers down again. The decimation filter is
+not part of the macro.
+
+The loop is a feedforward (CIFF) structure with two delaying integrators and a tri-level
+quantizer. The DAC of the first integrator is one capacitor pair per side, driven to +Vref, zero
+or −Vref. Both non-zero levels use the same pair with opposite signs, so the DAC is linear without
+element matching. The NTF has both zeros at DC and an out-of-band gain of 1.5.
+
+::
+
+               +---------+  x1  +---------+  x2
+    INP/INN -->| integ1  |----->| integ2  |-----+
+       |       | ota1,   |  |   | ota2    |     |
+       |       | Cs1 Cd1 |  |   +---------+     |
+       |       | Ci1     |  |                   v
+       |       +---------+  +-------------> +-------+   +------+
+       |            ^                       | ffsum |-->| comp |--> DP
+       +----------------------------------->|  x2   |-->| comp |--> DN
+                    |                       +-------+   +------+
+                    |   +--------+                          |
+                    +---| dacdrv |<-------------------------+
+                        +--------+
+      CLK --> clkgen (phases)     ENABLE --> seq (RUN, RST, READY), bias
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and logic supplies, one ground
+   * - INP, INN
+     - input
+     - differential input, common mode 0.9 V, ±0.45 V per side at full scale
+   * - REFP, REFN, VCM
+     - input
+     - reference, 1.35, 0.45 and 0.9 V
+   * - IBIAS
+     - input
+     - bias current, 5 uA sunk from the pin
+   * - CLK
+     - input
+     - sampling clock, 256 kHz, 50% duty, VDDD levels
+   * - ENABLE
+     - input
+     - asynchronous, low is power-down
+   * - READY
+     - output
+     - high once the integrators have settled after ENABLE
+   * - DP, DN
+     - output
+     - code: DP high is +1, DN high is −1, neither is 0; never both
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA, VDDD (VDDD tracks VDDA)
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - −40
+     - 27
+     - 85
+     - °C
+   * - REFP − REFN (full scale, differential)
+     -
+     - 0.9
+     -
+     - V
+   * - VCM − (REFP + REFN) / 2
+     -
+     - 0
+     -
+     - mV
+   * - IBIAS
+     -
+     - 5
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 256
+     -
+     - kHz
+   * - CLK and ENABLE edges
+     -
+     - 2
+     -
+     - ns
+
+Electrical characteristics
+--------------------------
+
+All figures come from the clean-clone CI run of commit b184451 (``signoff run
+signoff/cadtrilevel.toml``) unless the row names another run. Transistor rows simulate integ1 as
+its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
+real-number model on parameters that block runs made at the same corner through the same netlist,
+with the noise estimated from .noise. The corners are ss_cold (ss, 1.62 V, −40 °C, resistors and
+capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 9 9 9 11 10
+
+   * - Parameter
+     - Condition
+     - ss_cold
+     - tt
+     - ff_hot
+     - Limit
+     - Source
+   * - SNDR, DC to 1 kHz
+     - −3 dBFS, 1 kHz, 2^16 clocks, Hann
+     - 87.5
+     - 86.4
+     - 85.9
+     - ≥ 84 dB
+     - model
+   * - SNDR, ideal loop
+     - same
+     - 92.5
+     - 92.5
+     - 92.5
+     -
+     - model, ideal mode
+   * - SNDR at a low tone
+     - −3 dBFS, 332 Hz
+     - 72.4
+     - 72.6
+     - 73.3
+     -
+     - model
+   * - Largest in-band spur
+     - −3 dBFS, 1 kHz
+     - −93.7
+     - −95.3
+     - −92.6
+     - dBc
+     - model
+   * - Windowed DC error, worst window start
+     - −0.5 FS / +0.5 FS, triangular window of 256 clocks
+     - 0.000 / 0.024
+     - 0.018 / 0.006
+     - 0.024 / 0.000
+     - ±0.5 % FS
+     - extracted
+   * - Model minus transistors, mean over window starts
+     - −0.5 FS / +0.5 FS
+     - 0.008 / −0.014
+     - −0.008 / 0.010
+     - −0.010 / 0.014
+     - ±0.2 % FS
+     - model and extracted
+   * - Sine amplitude error
+     - −3 dBFS, 1 kHz, sinc3 and fit
+     - 0.008
+     - −0.017
+     - −0.010
+     - ±0.5 % FS
+     - extracted
+   * - First-integrator offset, \|mean\| + 3 sigma
+     - 30 mismatch samples
+     -
+     - 3.25
+     -
+     - ≤ 6 mV
+     - extracted
+   * - ota1 DC gain
+     - outputs at VCM
+     - 73.4
+     - 74.1
+     - 71.3
+     - ≥ 66 dB
+     - extracted
+   * - ota1 DC gain over the swing
+     - VCM ± 0.25 V per side
+     - 71.9
+     - 72.8
+     - 69.5
+     - ≥ 66 dB
+     - extracted
+   * - ota1 / ota2 phase margin
+     - integrating phase
+     - 90.7 / 87.8
+     - 86.1 / 87.6
+     - 84.7 / 87.4
+     - ≥ 60°
+     - extracted / schematic
+   * - ota1 / ota2 common-mode loop phase margin
+     -
+     - 87.2 / 88.6
+     - 86.8 / 89.0
+     - 86.8 / 89.3
+     - ≥ 45°
+     - extracted / schematic
+   * - ENABLE to READY and settled
+     - worst of three ENABLE phases
+     - 17.5
+     - 17.5
+     - 17.5
+     - ≤ 20 us
+     - extracted
+   * - READY after the integrators settled
+     - ENABLE at phase 0.48 / 0.52
+     - 7.8 / 11.7
+     - 7.8 / 11.7
+     - 7.8 / 11.7
+     - ≥ 0 us
+     - extracted
+   * - VDDA current in power-down
+     - ENABLE low, CLK running
+     -
+     -
+     - 1.65
+     - ≤ 500 nA
+     - extracted
+   * - Active power
+     - all supplies, reference and bias
+     -
+     - 87.6
+     -
+     - ≤ 300 uW
+     - extracted
+   * - Comparator decision time
+     - 1 mV, 0.9 V common mode
+     - 2.94
+     - 1.56
+     - 1.33
+     - ≤ 5 ns
+     - schematic
+   * - Comparator window minus decision time
+     - 0.1 mV, cclk from the clock generator
+     - 5.76
+     - 2.67
+     - 1.30
+     - ≥ 10 ns
+     - schematic
+   * - Comparator offset, \|mean\| + 3 sigma
+     - 30 mismatch samples
+     -
+     - 19.0
+     -
+     - ≤ 15 mV
+     - schematic
+   * - Clock non-overlap gap
+     -
+     - 24.0
+     - 15.6
+     - 11.95
+     - ≥ 10 ns
+     - schematic
+   * - Switch on-resistance, Cs1, Cd1 and Ci1 paths
+     - over the range each passes
+     - 3.35
+     -
+     -
+     - ≤ 5 kohm
+     - schematic
+   * - Sequencer setup slack
+     - ss_n40C_1v60 library, 5% derate
+     - 1951.9
+     -
+     -
+     - ≥ 0 ns
+     - routed
+   * - Sequencer hold slack
+     - ff_n40C_1v95 library, 5% derate
+     -
+     -
+     - 0.253
+     - ≥ 0 ns
+     - routed
+   * - Routing DRC and antenna violations
+     - stock flow, sky130hd, one routed design
+     -
+     - 0
+     -
+     - 0
+     - routed
+
+The worst window start of the DC error is taken over the three window starts that a record of 289
+codes holds after 32 settling clocks. Every DC figure is a multiple of 1/16512 (0.0061% FS), the
+smallest weight of the window.
+
+Wake-up timing
+--------------
+
+ENABLE powers the bias at once. The sequencer starts the clock generator on the first rising CLK
+edge after a falling one, holds both integrators in reset for two clocks while the bias settles, releases
+them at the start of a phase 1 and raises READY one clock later. READY therefore follows ENABLE by
+13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
+settled 7.8 to 11.7 us before it at every corner. A low pulse on ENABLE of any length clears the
+sequence, and READY is low whenever ENABLE is low, also with CLK stopped.
+
+.. image:: wake_tt.png
+
+Application notes
+-----------------
+
+- Reference. REFP, REFN and VCM are taken from a low-impedance source with 100 nF to ground on
+  each. Keep VCM at the midpoint of REFP and REFN: the only error of the tri-level DAC is
+  (Cd1p − Cd1n)·(2·VCM − REFP − REFN), which stays below −90 dB for a VCM error of 20 mV.
+- Bias. IBIAS sinks 5 uA. The series switch of the bias block disconnects the pin in power-down,
+  but the source should be gated with ENABLE all the same.
+- Clock. CLK must run whenever ENABLE is high. The integrators settle in phase 2 (CLK low), so a
+  duty cycle far from 50% costs settling time.
+- ENABLE. It is asynchronous. Codes before READY are not valid. The first 32 codes after READY
+  still carry the start-up transient of the loop and are left out of every DC figure below.
+- Output. DP and DN change shortly after the falling CLK edge and are stable at the rising edge,
+  where they are read. A sinc3 decimator of 16 taps recovers a 1 kHz tone within ±0.05% FS of its
+  amplitude on the ideal loop.
+- Low tones. For tones below about 340 Hz the chosen NTF leaves the third harmonic in band at
+  about −72 dBc, so the SNDR there is about 72 dB. This is a property of the loop, seen in the
+  ideal model as well.
+
+Plots
+-----
+
+The model spectrum, the SNDR sweeps, the DC transfer and the wake-up waveform are drawn by
+``make plots`` (python/cadtrilevel/datasheet.py) from the run folders of the clean-clone CI run of
+commit b184451 and from model runs on the parameters of that run. The DC transfer puts the
+transistor points (mean over the window starts, integ1 extracted) on the model's curve, with the
+model's noise off. The two transistor spectra come from ``make spectrum`` and are described under
+Not met.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr.png
+
+.. image:: dc_transfer.png
+
+.. image:: spectrum_tt.png
+
+.. image:: spectrum_ss_cold.png
+
+.. image:: integ1_layout.png
+
+Not met
+-------
+
+- The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples at tt, schematic, this
+  run) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
+  kickback lifts the common mode of x2 by about 8 mV inside each comparator window, and the wake
+  rows then missed (comparator offset note).
+- The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot against the
+  10 ns asked of a window of tens of ns. The comparators decide within the short window of the
+  clock generator, and a longer window is not built.
+- The stretch SNDR of 88 dB is missed at every corner (85.9 to 87.5 dB, model). The .noise
+  estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker noise
+  40% over (note First-integrator noise against its budget).
+- The stretch offset of 3 mV is missed (3.25 mV).
+- Tones below about 340 Hz give an SNDR near 72 dB (model), from the third harmonic that the chosen
+  NTF leaves in band.
+- The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
+  over the noise floor stands two and three bins from the tone. They are left out of the plot.
+- The transistor spectrum of 2048 clocks (``make spectrum``, integ1 extracted, −3 dBFS at 625 Hz,
+  synthesised sequencer netlist, commit 9ded55f; the model on parameters from block runs at the same
+  corner on the working tree after commit f99ccb8) reads 90.8 dB at tt against 90.4 dB for the model
+  with its noise off, and 84.6 dB at ss_cold against 95.0 dB. Over 15 later records of 2048
+  clocks the model reads 88.6 to 98.7 dB at tt and 87.6 to 98.0 dB at ss_cold, so the tt record
+  agrees and the ss_cold record lies 3 dB below the model's range, a difference whose cause is
+  not split. In the same records 58 (tt) and 41 (ss_cold) of 2048 codes differ from the sign of
+  the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV at the summing node:
+  the top-level decks do not hold the short steps of the comparator bench through the decision.
+  With four noise bins in band, a 2048-clock SNDR scatters by several dB.

@@ -35,7 +35,10 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | clkgen | spice/clkgen.spice | non-overlapping phases, early phases, comparator clock |
 | rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates |
 | tgate, tgate_small, nswitch, pswitch | spice/*.spice | switches (lvt transmission gates on every mid-rail node) |
-| seq | rtl/seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd and simulated as the kit's transistors |
+| seq | rtl/seq.sv, flow/ | wake-up sequencer, placed and routed by the stock OpenROAD flow on sky130hd; the top-level benches simulate the routed netlist as the kit's transistors |
+| model | rtl/model/cadtrilevel_model.sv | real-number model of the loop for Verilator and Icarus, with its parameters from block runs at each corner |
+
+The model steps the charge equations of both integrators as half circuits once per clock: capacitors as drawn with their MIM mismatch, OTA gain as a function of the output voltage, settling with a slew limit, the summing arrays, comparator offsets and hysteresis, the first integrator's offset, and kT/C and OTA noise as seeded Gaussian sequences whose power is an estimate from .noise. Its parameters come from `python -m cadtrilevel.blocks`, which simulates the blocks through the same netlist and corner as the bench that calls it (doc/notes/model.md).
 
 The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally flat NTF with both zeros at DC and an out-of-band gain of 1.5 gives a1 = 0.781 and a2 = 0.229, so with k1 = k2 = 0.5 the summing weights are 1 : 1.562 : 0.915 : 0.5. Its known-answer test turns (1 − z⁻¹)² into a1 = 2 and a2 = 1 exactly. Block notes and design failures are in doc/notes/, and the review of the plan in doc/design_review.rst.
 
@@ -54,29 +57,37 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit ea30d28 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic. Worst means worst over the corners that the row covers.
+Figures from the clean-clone CI run of commit b184451 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.004% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.028% FS | ff_hot | met |
-| windowed DC mean error at ±0.5 FS (dc_mean) | ±0.5% FS | 0.0182% FS | ff_hot, -0.5 FS | met |
+| SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 85.9 dB | ff_hot | met (stretch 88 dB missed) |
+| windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0242% FS | ss_cold +0.5 FS, ff_hot -0.5 FS | met |
+| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | -0.0141% FS | ss_cold, +0.5 FS | met |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.017% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.017% FS | tt | met |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
 | ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
+| ota1 DC gain over VCM ± 0.25 V per side (project row) | 66 dB at least | 69.5 dB | ff_hot | met |
 | ota1 / ota2 phase margin | 60° at least | 84.7° / 87.4° | ff_hot | met |
 | ota1 / ota2 CM loop phase margin | 45° at least | 86.8° / 88.6° | tt / ss_cold | met |
 | ENABLE to READY and settled (wake) | 20 us | 17.5 us | every corner | met |
 | VDDA current in power-down (pd_current) | 500 nA | 1.65 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 87.5 uW | tt | met |
-| sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus | met |
+| active power (active_power) | 300 uW | 87.6 uW | tt | met |
+| sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus, RTL and model | met |
+| sequencer setup / hold slack, 5% derate (flow) | 0 ns at least | 1951.9 / 0.253 ns | slow / fast | met |
+| routing DRC and antenna violations (flow) | 0 | 0 | stock flow | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
 | x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.037% FS | ff_hot | met |
 | READY minus settled (project row) | 0 us at least | 7.8 us | every corner, ENABLE at 0.48 | met |
 | comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 19.0 mV | tt | missed (pending) |
-| comparator decision for 1 mV (project row) | 5 ns | 2.99 ns | ss_cold | met |
+| comparator decision for 1 mV (project row) | 5 ns | 2.94 ns | ss_cold | met |
+| comparator window minus decision for 0.1 mV (project row) | 10 ns at least | 1.30 ns | ff_hot | missed (pending) |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-SNDR (model), the model agreement and the flow rows wait for the real-number model and the flow script. The whole signoff run of cadtrilevel and integ1 took 1067 s of wall time on 8 cores and 107.6 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 57.3 minutes and the three sine runs 29.6. The clean-clone run of commit e430bbf, which changed only comments, the fault patch's header and documents, gave the same figures and verdicts in 1077 s and 101.0 CPU minutes (dc 51.0, sine 28.5). The same benches took 81.6 to 90.8 minutes with the NOR code latch (clean-clone runs of commits 4c682eb and 5a024f6), which set DP and DN together at tt and ss_cold. The charge-held latch takes about 4% more time points per clock (note Code latch flips), and the host was slower too: the dc run at tt +0.5 FS with the NOR latch, rerun on the same day with more vectors saved, took 613 CPU s against 591 s with the new latch in this run. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The model reads 92.5 dB in its ideal mode and 72.4 to 73.3 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's SNDR to 71.5, 80.4 and 68.6 dB at tt, ss_cold and ff_hot (fault-check run on the working tree after commit f99ccb8), and the CI run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1.
+
+The whole signoff run of cadtrilevel and integ1 took 1262 s of wall time on 8 cores and 127.0 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 66.1 minutes (block runs and model included), the three sine runs 31.0, the offset samples 9.8, wake 4.9, comp 4.7, comp_offset 3.6, model 3.4 and flow 1.3. The benches that this run added or extended (model, the block runs and model of the dc bench, comp on the clock generator, flow, and the peak measures of the sine and dc decks) account for about 17 of the 19.4 minutes over the run of commit ea30d28 (6.9 of them the block runs inside the dc runs). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -90,17 +101,21 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators decide within the short window: cclk is high for 2.2 ns at ff_hot to 7.9 ns at ss_cold (100 us runs of the clock generator, schematic, note on the comparator clock window), and the comp bench decides 1 mV in 1.36 to 2.99 ns (CI run of ea30d28, schematic). The DP and DN overlaps of earlier runs were code latch flips at simulator steps across the window close, which the charge-held code latch and its capture flag removed (note Code latch flips). A window of tens of ns and its row are not built (pending): the long window tried on the new latch still set DP and DN together at ss_cold (long comparator window note).
-- The comparator offset is 19.0 mV (|mean| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget but the wake rows missed at tt and ss_cold, because the common mode of x2 then settles only 21.5 us after ENABLE (single wake runs at tt, integ1 extracted, comparator offset note).
-- The windowed DC figure at +0.5 FS depends on the x1 state at the ends of a single window, with the input on a quantizer threshold, and moves by up to 0.3% FS with the simulator's step choices (note DC error split at ss_cold).
-- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the 0.02 ns step of the offset bench, and up to 14 codes in each dc run differ from the sign of an input of at most 9.3 mV (single dc runs of commit 4ff028c's circuit with the comparator nodes saved, integ1 extracted, note Code latch flips).
-- Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records).
-- For tones below about 340 Hz the ideal loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF. The SNDR row is taken at 1 kHz, as the specification names it, and will be computed on the model.
+- The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI run of b184451, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
+- The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
+- The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
+- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum`, integ1 extracted).
+- The transistor spectrum of 2048 clocks at -3 dBFS and 625 Hz reads 90.8 dB at tt, with the model at 90.4 dB (noise off), and 84.6 dB at ss_cold, below the model's 87.6 to 98.0 dB over 16 records of the same length. The cause of the ss_cold gap is not split, and with four noise bins in band such a record scatters by several dB (datasheet, Not met).
+- The .noise estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker 40% over, which leaves the SNDR 1.9 dB over the limit at ff_hot (note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
+- Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
+- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.3 dB at 332 Hz.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the tools below. `make demo` runs the main job, a top-level conversion of a −3 dBFS 1 kHz sine at typical, and writes doc/sine_tt.png (the bitstream and its sinc3 output). `make test` runs the tests: the Python measurement and coefficient code, the sequencer's synthesis and its Icarus testbench.
+Two commands do all the set-up on a fresh machine with the tools below. `make demo` runs the main job, a top-level conversion of a −3 dBFS 1 kHz sine at typical, and writes doc/sine_tt.png (the bitstream and its sinc3 output). `make test` runs the tests: the Python measurement, coefficient, SNDR, model and report-parsing code, the sequencer's synthesis and its Icarus testbench.
 
-Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
+Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
+
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs the 2048-clock transistor spectrum at tt and ss_cold (about an hour of CPU each) and compares it with the model at the same corner, length and input.
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

@@ -123,3 +123,14 @@ Rows that `signoff sim` judged at these crossings:
 | wake | ff_hot_rchigh | wake_settled | met on the schematic: 7.834 us (at least 0) at ff_hot_rchigh enable_phase=0.48; 2 values from 7.834 to 11.74 |
 | wake | ff_hot_rchigh | wake_latches | met on the schematic: 3.325221e-09 (at most 0.01) at ff_hot_rchigh enable_phase=0.48; 2 values from 3.3252e-09 to 3.3252e-09 |
 | wake | ff_hot_rchigh | wake_refp | met on the schematic: 0.009737179 uA (at most 1) at ff_hot_rchigh enable_phase=0.48; 2 values from 0.0097372 to 0.0097372 |
+
+## Model agreement at the crossing with the largest DC error
+
+The largest transistor DC error of the crossings above is at ss_cold with resistors and capacitors low (+0.5 FS). We ran the dc command bench there at both signs on the working tree after commit f99ccb8, whose circuits are those of b184451 (`signoff sim scripts/crossings.toml dc --corner ss_cold_rclow`, integ1 extracted, model with its parameters from the block runs at that crossing and its noise off), with the windowed error taken over every window start after 32 settling clocks.
+
+| dc_fs | windows | transistors, worst (% FS) | transistors, mean (% FS) | model, mean (% FS) | agreement (% FS) | CPU (s) |
+|---|---|---|---|---|---|---|
+| -0.5 | 3 | 0.0061 | 0.0061 | 0.0101 | 0.0040 | 611 |
+| +0.5 | 3 | 0.0242 | 0.0202 | 0.0121 | -0.0081 | 583 |
+
+The agreement is within 0.01% FS at both signs, against the specification's 0.2% FS.
