@@ -63,10 +63,15 @@ def read_figures(log):
 
 
 def figures_of(folder):
-    """Every `name = number` line of a run: the deck's in run.log, and its post script's in post.log."""
-    log = folder / "run.log"
+    """Every `name = number` line of a run: the deck's in run.log, and its post script's in post.log.
+
+    A command bench, such as the dc bench, prints its figures into command.log instead.
+    """
     if not folder.is_dir():
         raise RuntimeError(f"{folder} is missing")
+    log = folder / "command.log"
+    if not log.exists():
+        log = folder / "run.log"
     if not log.exists():
         raise RuntimeError(f"{log} is missing")
     found = read_figures(log)

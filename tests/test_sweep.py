@@ -17,6 +17,13 @@ def test_figures_are_read_from_the_run_log(tmp_path):
     assert sweep.figures_of(tmp_path) == {"error_pct_fs": -0.1234, "x1_peak_v": 1.05, "idda_na": 1.51, "cpu_s": 201.5}
 
 
+def test_figures_of_a_command_bench_are_read_from_its_log(tmp_path):
+    (tmp_path / "command.log").write_text("windows = 3\nerror_pct_fs = 0.0242\nagreement_pct_fs = -0.0141\n")
+    figures = sweep.figures_of(tmp_path)
+    assert figures["error_pct_fs"] == 0.0242
+    assert figures["agreement_pct_fs"] == -0.0141
+
+
 def test_a_missing_run_log_fails(tmp_path):
     with pytest.raises(RuntimeError, match="missing"):
         sweep.figures_of(tmp_path)
