@@ -116,7 +116,8 @@ Electrical characteristics
 --------------------------
 
 All figures come from the clean-clone CI run of commit b184451 (``signoff run
-signoff/cadtrilevel.toml``) unless the row names another run. Transistor rows simulate integ1 as
+signoff/cadtrilevel.toml``) unless the row names another run. The clean-clone run of commit 5e1eadb gave the
+same figures. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
 real-number model on parameters that block runs made at the same corner through the same netlist,
 with the noise estimated from .noise. The corners are ss_cold (ss, 1.62 V, −40 °C, resistors and
