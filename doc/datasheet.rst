@@ -183,7 +183,7 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - −0.010
      - ±0.5 % FS
      - extracted
-   * - First-integrator offset, \|mean\| + 3 sigma
+   * - First-integrator offset, abs(mean) + 3 sigma
      - 30 mismatch samples
      -
      - 3.25
@@ -260,7 +260,7 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - 1.30
      - ≥ 10 ns
      - schematic
-   * - Comparator offset, \|mean\| + 3 sigma
+   * - Comparator offset, abs(mean) + 3 sigma
      - 30 mismatch samples
      -
      - 19.0
@@ -363,7 +363,7 @@ Not met.
 Not met
 -------
 
-- The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples at tt, schematic, this
+- The comparator offset is 19.0 mV (abs(mean) + 3 sigma over 30 samples at tt, schematic, this
   run) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
   kickback lifts the common mode of x2 by about 8 mV inside each comparator window, and the wake
   rows then missed (comparator offset note).
