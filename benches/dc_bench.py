@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 from cadtrilevel import model
 from cadtrilevel.measure import MeasureError, windowed_means
 from measure import DC_SETTLE, WINDOW, codes_after_ready
+from model_bench import parameter_file
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
 NGSPICE_ERROR = re.compile(r"^\s*error\b|\berror:", re.IGNORECASE)
@@ -66,9 +67,7 @@ def model_run(folder, dc_fs, clocks):
     The transistor runs are noiseless. Their first code after READY is the decision of the second
     clock out of reset, so the model's first clock is dropped.
     """
-    params = os.path.join(folder, "params.txt")
-    subprocess.run([sys.executable, "-m", "cadtrilevel.blocks", params], cwd=folder, check=True,
-                   env=dict(os.environ, PYTHONPATH=os.path.join(ROOT, "python")))
+    params = parameter_file(folder)
     _, codes = model.run(model.binary(), os.path.join(folder, "model_codes.txt"), params=params,
                          noise=False, points=clocks, settle=1, dc_fs=dc_fs, cwd=folder)
     return codes
@@ -85,7 +84,7 @@ def main():
         modelled = windowed_means(model_codes, WINDOW, DC_SETTLE)
         if len(modelled) != len(transistors):
             raise MeasureError("the model record does not cover the transistor window starts")
-    except (MeasureError, subprocess.CalledProcessError, OSError) as error:
+    except (MeasureError, OSError) as error:
         sys.exit(f"dc bench: {error}")
 
     for name, value in figures.items():

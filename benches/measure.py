@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from cadtrilevel.measure import MeasureError, codes_from_waveforms, read_wrdata, sine_amplitude, windowed_mean
+from cadtrilevel.measure import MeasureError, codes_from_waveforms, read_wrdata, sine_amplitude
 from cadtrilevel.settle import crossing_time, wake_times
 
 # BENCH TIMING
@@ -32,13 +32,6 @@ def codes_after_ready(path):
     first = int(np.ceil((t_ready - CLOCK_FIRST_RISE) / PERIOD))
     t0 = CLOCK_FIRST_RISE + first * PERIOD
     return codes_from_waveforms(time, dp, dn, t0, PERIOD, vth), float(np.median(level))
-
-
-def run_dc(folder):
-    codes, dc_fs = codes_after_ready(os.path.join(folder, "bits.txt"))
-    mean = windowed_mean(codes[DC_SETTLE:], WINDOW)
-    print(f"mean_fs = {mean:.6f}")
-    print(f"error_pct_fs = {100 * (mean - dc_fs):.4f}")
 
 
 def run_sine(folder):
@@ -93,7 +86,7 @@ def run_split(folder):
 
 
 def main():
-    commands = {"dc": run_dc, "sine": run_sine, "split": run_split, "wake": run_wake}
+    commands = {"sine": run_sine, "split": run_split, "wake": run_wake}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: measure.py {{{','.join(commands)}}}")
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import os
 import resource
 import subprocess
@@ -19,15 +18,12 @@ LOW_TONE_BIN = 85       # 332.03 Hz, where the ideal loop puts its third harmoni
 SEED = 1
 
 
-def parameter_file(folder, given):
+def parameter_file(folder, given=None):
     """The corner's parameter file: given, or written by the block runs at this corner."""
     if given:
         if not os.path.isfile(given):
             raise MeasureError(f"parameter file {given} is missing")
         return given
-    if importlib.util.find_spec("cadtrilevel.blocks") is None:
-        raise MeasureError("cadtrilevel.blocks is not built, so no block runs give the parameters; "
-                           "give --params FILE")
     path = os.path.join(folder, "params.txt")
     environment = dict(os.environ, PYTHONPATH=os.path.join(ROOT, "python"))
     result = subprocess.run([sys.executable, "-m", "cadtrilevel.blocks", path], env=environment)
