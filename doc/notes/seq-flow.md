@@ -47,3 +47,7 @@ The routed design holds 17 cells besides taps and fill: the five flops, three ga
 | routed | ff_hot | 17.501 | 7.834 to 11.74 | 17500.547 ns |
 
 The two netlists agree to 0.2 ns at every phase, because READY is set by the clock count and not by the gate delays. Each set of three runs took 76 to 100 CPU s (cpu_s of the deck).
+
+## Testbench around the model
+
+tests/seq_model_tb.sv connects the sequencer's run and rst to the loop model and checks READY against the model's settled output, at the eight ENABLE phases and three pulse widths of the reset test and with CLK stopped. Its first version passed the planted READY fault. With the model's default wake parameters settled rises 4.1 us after ENABLE, while the reset is still held, so a READY that follows run was never caught. The testbench now also requires rst to be low whenever READY is high, and the planted fault gives 27 failures in it and 27 in the reset test (`signoff sim` of the seq bench with the fault patch applied).
