@@ -104,11 +104,11 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI run of b184451, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
-- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum`, integ1 extracted).
-- The transistor spectrum of 2048 clocks at -3 dBFS and 625 Hz reads 90.8 dB at tt, with the model at 90.4 dB (noise off), and 84.6 dB at ss_cold, below the model's 87.6 to 98.0 dB over 16 records of the same length. The cause of the ss_cold gap is not split, and with four noise bins in band such a record scatters by several dB (datasheet, Not met).
-- The .noise estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker 40% over, which leaves the SNDR 1.9 dB over the limit at ff_hot (note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
+- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum` on commit 9ded55f, integ1 extracted).
+- The transistor spectrum of 2048 clocks at -3 dBFS and 625 Hz (same run, integ1 extracted) reads 90.8 dB at tt, with the model at 90.4 dB (noise off, parameters from block runs at that corner), and 84.6 dB at ss_cold, below the model's 87.6 to 98.0 dB over 16 records of the same length. The cause of the ss_cold gap is not split, and with four noise bins in band such a record scatters by several dB (datasheet, Not met).
+- The .noise estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker 40% over, which leaves the model's SNDR 1.9 dB over the limit at ff_hot (CI run of b184451; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
-- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.3 dB at 332 Hz.
+- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.3 dB at 332 Hz (CI run of b184451).
 
 ## Use
 
