@@ -363,18 +363,18 @@ Not met.
 Not met
 -------
 
-- The comparator offset is 19.0 mV (abs(mean) + 3 sigma over 30 samples at tt, schematic, this
-  run) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
+- The comparator offset is 19.0 mV (abs(mean) + 3 sigma over 30 samples at tt, schematic, CI
+  run of b184451) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
   kickback lifts the common mode of x2 by about 8 mV inside each comparator window, and the wake
-  rows then missed (comparator offset note).
-- The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot against the
-  10 ns asked of a window of tens of ns. The comparators decide within the short window of the
+  rows then missed (single wake runs at tt, integ1 extracted, comparator offset note).
+- The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot (schematic, CI run
+  of b184451) against the 10 ns asked of a window of tens of ns. The comparators decide within the short window of the
   clock generator, and a longer window is not built.
-- The stretch SNDR of 88 dB is missed at every corner (85.9 to 87.5 dB, model). The .noise
+- The stretch SNDR of 88 dB is missed at every corner (85.9 to 87.5 dB, model, CI run of b184451). The .noise
   estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker noise
   40% over (note First-integrator noise against its budget).
-- The stretch offset of 3 mV is missed (3.25 mV).
-- Tones below about 340 Hz give an SNDR near 72 dB (model), from the third harmonic that the chosen
+- The stretch offset of 3 mV is missed (3.25 mV, extracted, CI run of b184451).
+- Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of b184451), from the third harmonic that the chosen
   NTF leaves in band.
 - The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
   over the noise floor stands two and three bins from the tone. They are left out of the plot.
