@@ -314,7 +314,8 @@ ENABLE powers the bias at once. The sequencer starts the clock generator on the 
 edge after a falling one, holds both integrators in reset for two clocks while the bias settles, releases
 them at the start of a phase 1 and raises READY one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
-settled 7.8 to 11.7 us before it at every corner. A low pulse on ENABLE of any length clears the
+settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
+b184451). A low pulse on ENABLE of any length clears the
 sequence, and READY is low whenever ENABLE is low, also with CLK stopped.
 
 .. image:: wake_tt.png
@@ -324,7 +325,8 @@ Application notes
 
 - Reference. REFP, REFN and VCM are taken from a low-impedance source with 100 nF to ground on
   each. Keep VCM at the midpoint of REFP and REFN: the only error of the tri-level DAC is
-  (Cd1p − Cd1n)·(2·VCM − REFP − REFN), which stays below −90 dB for a VCM error of 20 mV.
+  (Cd1p − Cd1n)·(2·VCM − REFP − REFN), which a 0.1% pair mismatch and a VCM error of 20 mV put at about −93 dB
+  (hand calculation).
 - Bias. IBIAS sinks 5 uA. The series switch of the bias block disconnects the pin in power-down,
   but the source should be gated with ENABLE all the same.
 - Clock. CLK must run whenever ENABLE is high. The integrators settle in phase 2 (CLK low), so a
@@ -333,7 +335,7 @@ Application notes
   still carry the start-up transient of the loop and are left out of every DC figure below.
 - Output. DP and DN change shortly after the falling CLK edge and are stable at the rising edge,
   where they are read. A sinc3 decimator of 16 taps recovers a 1 kHz tone within ±0.05% FS of its
-  amplitude on the ideal loop.
+  amplitude on the ideal loop (unit test of the sine fit, Python loop).
 - Low tones. For tones below about 340 Hz the chosen NTF leaves the third harmonic in band at
   about −72 dBc, so the SNDR there is about 72 dB. This is a property of the loop, seen in the
   ideal model as well.
