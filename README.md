@@ -87,7 +87,7 @@ Figures from the clean-clone CI run of commit b184451 (`signoff run signoff/cadt
 
 The model reads 92.5 dB in its ideal mode and 72.4 to 73.3 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's SNDR to 71.5, 80.4 and 68.6 dB at tt, ss_cold and ff_hot (fault-check run on the working tree after commit f99ccb8), and the CI run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1.
 
-The whole signoff run of cadtrilevel and integ1 took 1262 s of wall time on 8 cores and 127.0 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 66.1 minutes (block runs and model included), the three sine runs 31.0, the offset samples 9.8, wake 4.9, comp 4.7, comp_offset 3.6, model 3.4 and flow 1.3. The benches that this run added or extended (model, the block runs and model of the dc bench, comp on the clock generator, flow, and the peak measures of the sine and dc decks) account for about 17 of the 19.4 minutes over the run of commit ea30d28 (6.9 of them the block runs inside the dc runs). The clean-clone run of commit 5e1eadb, which changed documents, the plot script and the SNDR measurement's guard against tones off their bin, gave the same figures and verdicts in 1311 s and 128.9 CPU minutes, with the lock compared. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The whole signoff run of cadtrilevel and integ1 took 1262 s of wall time on 8 cores and 127.0 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 66.1 minutes (block runs and model included), the three sine runs 31.0, the offset samples 9.8, wake 4.9, comp 4.7, comp_offset 3.6, model 3.4 and flow 1.3. The benches that this run added or extended (model, the block runs and model of the dc bench, comp on the clock generator, flow, and the peak measures of the sine and dc decks) account for about 17 of the 19.4 minutes over the run of commit ea30d28 (6.9 of them the block runs inside the dc runs). The clean-clone run of commit 5e1eadb, which changed documents, the plot script and the SNDR measurement's guard against tones off their bin, gave the same figures and verdicts in 1311 s and 128.9 CPU minutes, with the lock compared. The clean-clone run of commit 9461e8c, after the dc bench took its parameter file through the model bench's call, gave the same figures and verdicts again in 1399 s and 135.7 CPU minutes. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
