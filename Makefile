@@ -110,15 +110,23 @@ plots: venv model
 	$(PYTHON) -m cadtrilevel.datasheet build/signoff/cadtrilevel/spec doc
 
 # TRANSISTOR SPECTRUM
-# About an hour of CPU for each corner, outside CI.
+# Four records of 2048 clocks at each corner, one for each tone phase, all started at once: about
+# an hour of CPU each, outside CI.
 SPECTRUM_CORNERS := tt ss_cold
+SPECTRUM_PHASES := 0 90 180 270
 spectrum: venv seq-routed layout model
+	@mkdir -p build/spectrum
+	@for corner in $(SPECTRUM_CORNERS); do for phase in $(SPECTRUM_PHASES); do \
+	  echo "spectrum: 2048-clock transistor record at $$corner, tone phase $$phase, started"; \
+	  ( signoff sim scripts/spectrum.toml spectrum --corner $$corner --at phase=$$phase \
+	      --out build/spectrum/$${corner}_$$phase > build/spectrum/$${corner}_$$phase.log 2>&1; \
+	    echo "spectrum: record at $$corner, tone phase $$phase, finished with exit $$?" ) & \
+	done; done; wait
 	@for corner in $(SPECTRUM_CORNERS); do \
-	  echo "spectrum: 2048-clock transistor run at $$corner (about an hour of CPU)"; \
-	  signoff sim scripts/spectrum.toml spectrum --corner $$corner --out build/spectrum_$$corner || exit 1; \
 	  echo "spectrum: model bench at $$corner for its parameters"; \
-	  signoff sim signoff/cadtrilevel.toml model --corner $$corner --out build/spectrum_model_$$corner || exit 1; \
-	  $(PYTHON) -m cadtrilevel.transistor_spectrum $$corner build/spectrum_$$corner/spec/spectrum/$$corner \
-	    build/spectrum_model_$$corner/spec/model/$$corner/params.txt doc/spectrum_$$corner.png \
-	    | tee build/spectrum_$$corner.txt || exit 1; \
+	  signoff sim signoff/cadtrilevel.toml model --corner $$corner --out build/spectrum/model_$$corner || exit 1; \
+	  $(PYTHON) -m cadtrilevel.transistor_spectrum $$corner \
+	    build/spectrum/model_$$corner/spec/model/$$corner/params.txt doc/spectrum_$$corner.png \
+	    $(foreach phase,$(SPECTRUM_PHASES),$(phase)=build/spectrum/$${corner}_$(phase)/spec/spectrum/$${corner}_phase_$(phase).0) \
+	    > build/spectrum/$$corner.txt; status=$$?; cat build/spectrum/$$corner.txt; [ $$status = 0 ] || exit 1; \
 	done

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from cadtrilevel import model
 from cadtrilevel.measure import MeasureError, windowed_means
-from measure import DC_SETTLE, WINDOW, codes_after_ready
+from measure import DC_SETTLE, WINDOW, codes_after_ready, phase_periods
 from model_bench import parameter_file
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
@@ -54,6 +54,7 @@ def transistor_run(folder, dc_fs):
         match = FIGURE.match(line)
         if match and match.group(1) != "cpu_s":
             figures[match.group(1)] = float(match.group(2))
+    figures["clock_periods"] = phase_periods(folder)
     codes, level = codes_after_ready(os.path.join(folder, "bits.txt"))
     if abs(level - dc_fs) > 1e-9:
         raise MeasureError(f"the deck ran at {level} FS, not at {dc_fs}")

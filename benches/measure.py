@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from cadtrilevel.measure import MeasureError, codes_from_waveforms, read_wrdata, sine_amplitude
+from cadtrilevel.measure import MeasureError, clock_phases, codes_from_waveforms, read_wrdata, sine_amplitude
 from cadtrilevel.settle import crossing_time, wake_times
 
 # BENCH TIMING
@@ -34,7 +34,27 @@ def codes_after_ready(path):
     return codes_from_waveforms(time, dp, dn, t0, PERIOD, vth), float(np.median(level))
 
 
+def phase_periods(folder):
+    """Clock periods in phases.txt, each checked for one edge of ph1, ph2 and cclk."""
+    path = os.path.join(folder, "phases.txt")
+    time, values = read_wrdata(path)
+    if values.shape[1] != 3:
+        raise MeasureError(f"{path} needs ph1, ph2 and cclk, found {values.shape[1]} vectors")
+    ph1, ph2, cclk = values.T
+    vth = float(np.max(values)) / 2
+    try:
+        periods = clock_phases(time, ph1, ph2, cclk, CLOCK_FIRST_RISE, PERIOD, vth)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    return periods
+
+
+def check_phases(folder):
+    print(f"clock_periods = {phase_periods(folder)}")
+
+
 def run_sine(folder):
+    check_phases(folder)
     codes, amplitude = codes_after_ready(os.path.join(folder, "bits.txt"))
     fitted = sine_amplitude(codes, CLOCK, 1000.0, SINE_START, SINE_SAMPLES)
     print(f"amplitude_fs = {fitted:.6f}")
@@ -42,6 +62,7 @@ def run_sine(folder):
 
 
 def run_wake(folder):
+    check_phases(folder)
     path = os.path.join(folder, "wake.txt")
     time, values = read_wrdata(path)
     names = ["enable", "ready", "x1p", "x1n", "x2p", "x2n", "vg1p", "vg1n", "vbp", "vdda"]
@@ -86,7 +107,7 @@ def run_split(folder):
 
 
 def main():
-    commands = {"sine": run_sine, "split": run_split, "wake": run_wake}
+    commands = {"sine": run_sine, "split": run_split, "wake": run_wake, "power": check_phases}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: measure.py {{{','.join(commands)}}}")
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -1,8 +1,10 @@
 import argparse
 import os
 import resource
+import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "python"))
@@ -16,6 +18,9 @@ AMPLITUDE_DBFS = -3.0
 TONE_BIN = 256          # exactly 1 kHz
 LOW_TONE_BIN = 85       # 332.03 Hz, where the ideal loop puts its third harmonic in band
 SEED = 1
+SEEDS = range(1, 17)
+OFFSET_LIMIT_V = 6e-3   # offset row limit, so every part that passes it is covered
+JOBS = 2
 
 
 def parameter_file(folder, given=None):
@@ -32,12 +37,39 @@ def parameter_file(folder, given=None):
     return path
 
 
-def tone_run(executable, folder, name, params, bin_number, ideal=False):
+def tone_run(executable, folder, name, params, bin_number, ideal=False, seed=SEED, offset_v=None):
     frequency = bin_number * spectrum.CLOCK_HZ / POINTS
     figures, codes = model.run(executable, os.path.join(folder, f"codes_{name}.txt"), params=params,
-                               ideal=ideal, seed=SEED, points=POINTS, settle=SETTLE_CLOCKS,
-                               amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=frequency)
+                               ideal=ideal, seed=seed, points=POINTS, settle=SETTLE_CLOCKS,
+                               amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=frequency,
+                               integ1_offset_v=offset_v)
     return figures, spectrum.sndr(codes, frequency)
+
+
+def sndr_sweep(executable, folder, params):
+    """Every seed at the file's offset of the first integrator and at both limits of the offset
+    row. The worst run's codes are kept as codes_sndr.txt, the others are removed."""
+    def one(job):
+        seed, offset_v = job
+        name = f"seed{seed}_offset_{'file' if offset_v is None else f'{offset_v * 1e3:+.0f}mv'}"
+        figures, result = tone_run(executable, folder, name, params, TONE_BIN, seed=seed, offset_v=offset_v)
+        return name, figures, result
+
+    jobs = [(seed, offset_v) for offset_v in (None, OFFSET_LIMIT_V, -OFFSET_LIMIT_V) for seed in SEEDS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = list(pool.map(one, jobs))
+
+    summary = [(result.sndr_db, seed, figures["integ1_offset_v"])
+               for (seed, _), (_, figures, result) in zip(jobs, runs)]
+    picked = model.worst(summary)
+    kept = runs[summary.index(picked)][0]
+    for name, _, _ in runs:
+        path = os.path.join(folder, f"codes_{name}.txt")
+        if name == kept:
+            os.replace(path, os.path.join(folder, "codes_sndr.txt"))
+        else:
+            os.remove(path)
+    return runs, picked
 
 
 def main(argv=None):
@@ -51,19 +83,24 @@ def main(argv=None):
     try:
         executable = model.binary(args.binary)
         params = parameter_file(folder, args.params)
-        figures, main_tone = tone_run(executable, folder, "sndr", params, TONE_BIN)
+        runs, (worst_db, worst_seed, worst_offset_v) = sndr_sweep(executable, folder, params)
         _, ideal_tone = tone_run(executable, folder, "ideal", params, TONE_BIN, ideal=True)
         _, low_tone = tone_run(executable, folder, "330", params, LOW_TONE_BIN)
     except MeasureError as error:
         sys.exit(f"model_bench: {error}")
 
-    print(f"sndr_db = {main_tone.sndr_db:.2f}")
+    # The spur and the peaks are the largest of all the 1 kHz runs.
+    print(f"sndr_db = {worst_db:.2f}")
+    print(f"sndr_median_db = {statistics.median(result.sndr_db for _, _, result in runs):.2f}")
+    print(f"sndr_worst_seed = {worst_seed}")
+    print(f"sndr_worst_offset_mv = {worst_offset_v * 1e3:.4f}")
+    print(f"sndr_runs = {len(runs)}")
     print(f"sndr_ideal_db = {ideal_tone.sndr_db:.2f}")
     print(f"sndr_330_db = {low_tone.sndr_db:.2f}")
-    print(f"spur_db = {main_tone.worst_spur_dbc:.2f}")
+    print(f"spur_db = {max(result.worst_spur_dbc for _, _, result in runs):.2f}")
     print(f"spur_330_db = {low_tone.worst_spur_dbc:.2f}")
-    print(f"x1_peak_v = {figures['x1_peak_v']:.4f}")
-    print(f"x2_peak_v = {figures['x2_peak_v']:.4f}")
+    print(f"x1_peak_v = {max(figures['x1_peak_v'] for _, figures, _ in runs):.4f}")
+    print(f"x2_peak_v = {max(figures['x2_peak_v'] for _, figures, _ in runs):.4f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

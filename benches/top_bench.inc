@@ -29,9 +29,13 @@ ribias vdda ibias 10meg
 * CLK has 2 ns edges drawn as four pieces and a flat piece of 1 ns, which keeps the steps short
 * while the sequencer flops and the clock generator switch. With one straight ramp the first
 * cut's comparators set DP and DN together in 17 of 322 clocks of the sine run at tt.
-vclk clk_src 0 pwl(0 0 0.5n {0.25*vddd} 1n {0.5*vddd} 1.5n {0.75*vddd} 2n {vddd} 3n {vddd}
-+ 1953.125n {vddd} 1953.625n {0.75*vddd} 1954.125n {0.5*vddd} 1954.625n {0.25*vddd}
-+ 1955.125n 0 1956.125n 0 3906.25n 0) r=0 td={t_clock}
+* The rising edge starts 10 ns into the repeated pattern, because ngspice drops the first corners
+* after the wrap of a repeating PWL in about one clock in four. One step of up to 13 ns then
+* crossed the start of the edge, and once it flipped the retiming flop of the clock generator,
+* which lost a whole clock period (note Lost clock period).
+vclk clk_src 0 pwl(0 0 10n 0 10.5n {0.25*vddd} 11n {0.5*vddd} 11.5n {0.75*vddd} 12n {vddd} 13n {vddd}
++ 1963.125n {vddd} 1963.625n {0.75*vddd} 1964.125n {0.5*vddd} 1964.625n {0.25*vddd}
++ 1965.125n 0 1966.125n 0 3906.25n 0) r=0 td={t_clock-10n}
 rclk clk_src clk 100
 venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd})
 renable enable_src enable 100

@@ -309,3 +309,34 @@ yet, the case stands in ``signoff/pending`` under its own key.
        corner with 1.9 dB to spare at ff_hot. A wider pair and larger sampling capacitors are the
        remedies if margin is needed.
      - ``model`` bench at every corner (note First-integrator noise against its budget).
+   * - 32
+     - kT/C under its floor. The first integrator's .noise reads 0.66 to 0.79 of kT/C for the
+       sampling phase and 0.26 to 0.30 for the switches of the integrating phase, while the charge
+       left on Cs1 and Cd1 carries at least kT/C whatever the switch. The kit's MOS noise model
+       under-reads a switch in triode (a transmission gate on 2 pF gives 0.84 kT/C in .noise, two
+       ideal 1 kohm resistors 0.999), so the model's SNDR was optimistic.
+     - hides faults
+     - Each phase takes the larger of its .noise figure and the kT/C of Cs1 and Cd1 referred to
+       the input, kT (Cs1 + Cd1) / Cs1² per side. Both are printed, and the OTA's .noise is kept as
+       it was.
+     - Block characterisation on a stand-in integ1 with ideal resistors reads the floor within 2%
+       (test cases of the block runs); ``model`` prints phase1_noise_over_floor and
+       phase2_noise_over_floor at every corner (note First-integrator noise against its budget).
+   * - 33
+     - Offset and seed. The model ran one seed at the systematic offset of the first integrator,
+       while the noise-free SNDR moves by several dB with a DC level at the input (92.55 dB at 0,
+       87.9 dB at 0.3 mV in the loop's equations). The SNDR row stood on a best case.
+     - hides faults
+     - ``model.sndr_db`` is the worst of 16 seeds (noise and capacitor mismatch) at each of three
+       offsets: the systematic value and ±6 mV, the offset row's limit. The median, the worst seed
+       and its offset are printed beside it.
+     - ``sndr`` row at every corner; tests of the worst pick with unequal values in both orders.
+   * - 34
+     - Bins under the tone. The 1 kHz tone sits on bin 256, the band edge, and bins 255 and 256
+       were counted as signal with no noise put back (about 3.8% of the shaped in-band noise,
+       0.17 dB). The flicker noise was integrated from 10 Hz while the counted bins start at bin 2.
+     - costs margin
+     - The noise under every in-band signal bin is read from the bins k ± 2 and k ± 3 and put
+       back. The flicker noise is integrated from the lower edge of bin 2 (5.86 Hz).
+     - Known-answer test with shaped noise over 100 seeded records: 0.02 dB against the records'
+       own bins, where the old count reads 0.17 dB low.

@@ -62,6 +62,86 @@ def test_noise_split_refuses_garbled_and_empty_output():
         blocks.noise_split("band = whole\nonoise_total = 1e-4\n", {"x0"}, "case")
 
 
+def test_noise_split_counts_resistors():
+    # resistors of xdut count, those of the bench and the bias do not
+    text = (CASES / "noise_resistors.txt").read_text()
+    thermal, flicker, others = blocks.noise_split(text, {"x0", "xota"}, "case")
+    assert thermal == pytest.approx(4e-5 ** 2 + 1e-5 ** 2)
+    assert flicker == pytest.approx(3e-5 ** 2)
+    assert others == pytest.approx(6e-5 ** 2 + 2e-5 ** 2)
+
+    thermal, flicker, others = blocks.noise_split(text, {"xsinp"}, "case")
+    assert thermal == pytest.approx(6e-5 ** 2)
+    assert flicker == 0
+    assert others == pytest.approx(5e-5 ** 2 + 2e-5 ** 2 + 1e-5 ** 2)
+
+
+def test_noise_split_refuses_a_garbled_resistor():
+    text = (CASES / "noise_resistors.txt").read_text().replace("= 2.0e-05", "= garbled", 1)
+    with pytest.raises(BlocksError):
+        blocks.noise_split(text, {"x0"}, "case")
+
+
+# SAMPLED NOISE AGAINST ITS FLOOR
+def test_floor_known_answer():
+    # kT (Cs1 + Cd1) / Cs1^2 on each side, so an unequal Cd1 is not kT/Cs1 + kT/Cd1
+    caps = {"cs1p": 2e-12, "cd1p": 1e-12, "cs1n": 2e-12, "cd1n": 2e-12}
+    kt = blocks.BOLTZMANN * 300.15
+    assert blocks.sampled_floor(caps, 27.0) == pytest.approx(kt * (3e-12 / 4e-24 + 4e-12 / 4e-24), rel=1e-9)
+
+
+@pytest.mark.parametrize("phase1, switches2, expected", [
+    (2e-9, 7e-9, 5e-9 + 7e-9),      # phase 1 below its floor
+    (7e-9, 2e-9, 7e-9 + 5e-9),      # phase 2 below its floor
+    (7e-9, 6e-9, 7e-9 + 6e-9),      # both above
+])
+def test_floor_wins_in_either_phase(phase1, switches2, expected):
+    ktc, found = blocks.sampled_noise(phase1, switches2, 5e-9, 5e-9)
+    assert ktc == pytest.approx(expected)
+    assert found["phase1_noise_over_floor"] == pytest.approx(phase1 / 5e-9)
+    assert found["phase2_noise_over_floor"] == pytest.approx(switches2 / 5e-9)
+    assert found["phase1_floor_v2"] == found["phase2_floor_v2"] == 5e-9
+
+
+def test_sampled_noise_refuses_a_missing_power():
+    with pytest.raises(BlocksError):
+        blocks.sampled_noise(math.nan, 1e-9, 5e-9, 5e-9)
+    with pytest.raises(BlocksError):
+        blocks.sampled_noise(1e-9, 0.0, 5e-9, 5e-9)
+
+
+def resistor_noise(tmp_path, edit=None):
+    """The real noise deck and noise_figures on the resistor stand-in of integ1, without the kit."""
+    text = (CASES / "integ1_resistors.spice").read_text()
+    if edit:
+        assert edit[0] in text
+        text = text.replace(*edit)
+    netlist = tmp_path / "integ1.spice"
+    netlist.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    decks = blocks.Decks(tmp_path / "blocks", header, netlist)
+    return decks, text
+
+
+@pytest.mark.parametrize("cd1p", [2e-12, 1e-12])
+def test_resistor_switches_read_kt_over_c(tmp_path, cd1p):
+    decks, text = resistor_noise(tmp_path, ("cdp tpp bdp 2p", f"cdp tpp bdp {cd1p * 1e12:g}p"))
+    caps = {"cs1p": 2e-12, "cd1p": cd1p, "cs1n": 2e-12, "cd1n": 2e-12}
+    values, found = blocks.noise_figures(decks, caps, text, 27.0)
+    assert found["phase1_noise_v2"] == pytest.approx(found["phase1_floor_v2"], rel=0.02)
+    assert found["phase2_noise_v2"] == pytest.approx(found["phase2_floor_v2"], rel=0.02)
+    assert values["ktc1_v2"] == pytest.approx(2 * blocks.sampled_floor(caps, 27.0), rel=0.02)
+
+
+def test_silent_switches_stop_the_run(tmp_path):
+    decks, text = resistor_noise(tmp_path, ("rswitch a m 1k\nbswitch m b i=v(m,b)*(v(gate) > 0.9",
+                                            "rswitch a m 1k noisy=0\nbswitch m b i=v(m,b)*(v(gate) > 0.9"))
+    caps = {"cs1p": 2e-12, "cd1p": 2e-12, "cs1n": 2e-12, "cd1n": 2e-12}
+    with pytest.raises(BlocksError, match="silent|do not make"):
+        blocks.noise_figures(decks, caps, text, 27.0)
+
+
 def test_gain_points_sorted_by_output():
     points = blocks.gain_points((CASES / "gain_points.txt").read_text(), "case")
     outputs = [vout for vout, _ in points]

@@ -211,3 +211,159 @@ def test_too_few_samples_fail_without_a_figure():
                          "--vth", 0.9, "--dc-fs", 0.0)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# CLOCK PHASES
+CLOCK_PERIOD = 3.90625e-6
+FIRST_RISE = 0.5e-6
+MEASURE_SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+
+
+def phase_pulses(clocks, first_cclk=2):
+    """Pulse edges of ph1, ph2 and cclk with the delays of the tt power run, CLK period n from clock 0."""
+    rises = FIRST_RISE + CLOCK_PERIOD * np.arange(clocks)
+    falls = rises + CLOCK_PERIOD / 2
+    return {
+        "ph1": [(rise + 20e-9, fall + 7e-9) for rise, fall in zip(rises, falls)],
+        "ph2": [(fall + 22e-9, rise + CLOCK_PERIOD + 5e-9) for rise, fall in zip(rises, falls)],
+        "cclk": [(fall + 1e-9, fall + 5e-9) for fall in falls[first_cclk:]],
+    }
+
+
+def phase_record(pulses, end, level=1.8, ramp=0.5e-9):
+    """Sample times and the three phases, as ngspice steps them: short at every edge, 50 ns between."""
+    corners = {name: sorted(t for start, stop in edges for t in (start, start + ramp, stop, stop + ramp))
+               for name, edges in pulses.items()}
+    edges = np.concatenate([np.array(t) for t in corners.values()] + [[end]])
+    time = np.union1d(np.arange(0, end, 50e-9), edges)
+    time = time[time <= end]
+    values = []
+    for name in ("ph1", "ph2", "cclk"):
+        points = np.array(corners[name])
+        shape = np.tile([0.0, level, level, 0.0], len(points) // 4)
+        values.append(np.interp(time, points, shape) if len(points) else np.zeros_like(time))
+    return time, values
+
+
+def check(pulses, end=FIRST_RISE + 12.5 * CLOCK_PERIOD, period=CLOCK_PERIOD):
+    time, (ph1, ph2, cclk) = phase_record(pulses, end)
+    return measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, period, 0.9)
+
+
+def run_post(folder, command="power"):
+    return subprocess.run([sys.executable, str(MEASURE_SCRIPT), command], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)})
+
+
+def test_clean_phases_count_from_the_first_cclk():
+    # cclk starts in clock 2 and the record ends half way through clock 12, so clocks 2 to 11 count
+    assert check(phase_pulses(13)) == 10
+    assert check(phase_pulses(13, first_cclk=5)) == 7
+    assert check(phase_pulses(14), end=FIRST_RISE + 13 * CLOCK_PERIOD) == 11
+
+
+def test_phase_delays_stay_inside_their_periods():
+    # About 400 ns, ten times the slowest phase delay of the clkgen testbench at ss_cold
+    pulses = phase_pulses(13)
+    pulses["ph1"] = [(start + 380e-9, stop) for start, stop in pulses["ph1"]]
+    pulses["ph2"] = [(start + 420e-9, stop) for start, stop in pulses["ph2"]]
+    pulses["cclk"] = [(start + 400e-9, stop + 400e-9) for start, stop in pulses["cclk"]]
+    assert check(pulses) == 10
+
+
+@pytest.mark.parametrize("period", [2 * CLOCK_PERIOD, CLOCK_PERIOD / 2])
+def test_wrong_period_fails(period):
+    with pytest.raises(measure.MeasureError):
+        check(phase_pulses(26), end=FIRST_RISE + 25.5 * CLOCK_PERIOD, period=period)
+
+
+def test_missing_ph1_names_its_period():
+    pulses = phase_pulses(13)
+    del pulses["ph1"][6]
+    with pytest.raises(measure.MeasureError, match=r"no ph1 in .* CLK rise at 0\.0239 ms; 1 of 10 "):
+        check(pulses)
+
+
+def test_extra_cclk_fails():
+    pulses = phase_pulses(13)
+    rise = FIRST_RISE + 4 * CLOCK_PERIOD
+    pulses["cclk"].append((rise + 1e-6, rise + 1.004e-6))
+    pulses["cclk"].sort()
+    with pytest.raises(measure.MeasureError, match=r"2 cclk edges in .* CLK rise at 0\.0161 "):
+        check(pulses)
+
+
+def test_missing_ph2_in_the_last_period_fails():
+    pulses = phase_pulses(13)
+    del pulses["ph2"][11]
+    with pytest.raises(measure.MeasureError, match=r"no ph2 in .* CLK rise at 0\.0435 "):
+        check(pulses)
+
+
+def test_no_cclk_fails():
+    pulses = phase_pulses(13)
+    pulses["cclk"] = []
+    with pytest.raises(measure.MeasureError, match="no cclk"):
+        check(pulses)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(measure.MeasureError, match="whole clock periods"):
+        check(phase_pulses(6), end=FIRST_RISE + 5.5 * CLOCK_PERIOD)
+
+
+def test_phase_threshold_is_used():
+    time, (ph1, ph2, cclk) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD, level=0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, CLOCK_PERIOD, 0.9)
+    assert measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, CLOCK_PERIOD, 0.4) == 10
+
+
+def test_phases_of_unequal_length_fail():
+    time, (ph1, ph2, cclk) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_phases(time, ph1, ph2[:-1], cclk, FIRST_RISE, CLOCK_PERIOD, 0.9)
+
+
+def test_post_prints_the_periods(tmp_path):
+    time, vectors = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    write_pairs(tmp_path / "phases.txt", time, *vectors)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "clock_periods = 10\n"
+
+
+def test_post_fails_on_a_lost_phase(tmp_path):
+    pulses = phase_pulses(13)
+    del pulses["ph1"][6]
+    time, vectors = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    write_pairs(tmp_path / "phases.txt", time, *vectors)
+    for command in ("power", "sine", "wake"):
+        result = run_post(tmp_path, command)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+        assert "no ph1" in result.stderr
+
+
+def bad_phase_file(path, fault):
+    """A clean record in wrdata form with one fault: a garbled number, a cut-off last row, or ph2 missing."""
+    time, vectors = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    if fault == "two_vectors":
+        vectors = [vectors[0], vectors[2]]
+    write_pairs(path, time, *vectors)
+    lines = path.read_text().splitlines(keepends=True)
+    if fault == "garbled":
+        lines[563] = lines[563].replace("e-05", "e#05", 1)
+    elif fault == "truncated":
+        lines[-1] = lines[-1][:60] + "\n"
+    path.write_text("".join(lines))
+
+
+@pytest.mark.parametrize("fault", ["garbled", "two_vectors", "truncated", None])
+def test_post_fails_on_a_bad_phase_file(tmp_path, fault):
+    if fault:
+        bad_phase_file(tmp_path / "phases.txt", fault)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "phases.txt" in result.stderr

@@ -194,6 +194,55 @@ def test_integrator_offset_moves_the_mean(binary, tmp_path):
     assert figures["mean_code"] == pytest.approx(0.26, abs=5e-4)
 
 
+@pytest.mark.parametrize("offset_v, mean", [(9e-3, 0.26), (-9e-3, 0.24)])
+def test_offset_plusarg_overrides_the_file(binary, tmp_path, offset_v, mean):
+    params = edited(tmp_path, {"integ1_offset_v": 4.5e-3}, source=CLEAN)
+    figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=POINTS,
+                           settle=512, dc_fs=0.25, integ1_offset_v=offset_v)
+    assert figures["integ1_offset_v"] == pytest.approx(offset_v)
+    assert figures["mean_code"] == pytest.approx(mean, abs=5e-4)
+
+
+def test_offset_of_the_file_without_the_plusarg(binary, tmp_path):
+    params = edited(tmp_path, {"integ1_offset_v": 4.5e-3}, source=CLEAN)
+    figures, _ = model.run(binary, tmp_path / "codes.txt", params=params, points=16, dc_fs=0.0)
+    assert figures["integ1_offset_v"] == pytest.approx(4.5e-3)
+
+
+@pytest.mark.parametrize("phase_deg", [90.0, -30.0])
+def test_tone_phase(binary, coefficients, tmp_path, phase_deg):
+    _, codes = model.run(binary, tmp_path / "codes.txt", ideal=True, points=8192, amplitude_dbfs=-3.0,
+                         frequency_hz=1000.0, phase_deg=phase_deg)
+    expected, _, _ = loop.simulate(loop.tone(-3.0, 1000.0, 8192, phase=np.radians(phase_deg)), *coefficients)
+    assert np.array_equal(codes, expected)
+    plain, _, _ = loop.simulate(loop.tone(-3.0, 1000.0, 8192), *coefficients)
+    assert not np.array_equal(codes, plain)
+
+
+def test_non_finite_offset_is_refused(binary, tmp_path):
+    with pytest.raises(ValueError):
+        model.run(binary, tmp_path / "codes.txt", params=CLEAN, points=16, dc_fs=0.0,
+                  integ1_offset_v=float("nan"))
+
+
+# WORST RUN
+@pytest.mark.parametrize("runs, expected", [
+    ([(86.2, 1, 7.9e-5), (84.9, 2, 6e-3), (85.5, 3, -6e-3)], (84.9, 2, 6e-3)),
+    ([(85.5, 3, -6e-3), (84.9, 2, 6e-3), (86.2, 1, 7.9e-5)], (84.9, 2, 6e-3)),
+    ([(84.1, 5, -6e-3), (86.0, 9, 6e-3)], (84.1, 5, -6e-3)),
+    ([(86.0, 9, 6e-3), (84.1, 5, -6e-3)], (84.1, 5, -6e-3)),
+])
+def test_worst_run_in_either_order(runs, expected):
+    assert model.worst(runs) == expected
+
+
+def test_worst_run_refuses_no_runs_and_a_bad_value():
+    with pytest.raises(MeasureError):
+        model.worst([])
+    with pytest.raises(MeasureError):
+        model.worst([(86.0, 1, 0.0), (float("nan"), 2, 0.0)])
+
+
 def test_large_mismatch_keeps_the_loop_converting(binary, tmp_path):
     # Half circuits with unequal capacitors drive a common mode that the CMFB must remove.
     params = edited(tmp_path, {"mim_sigma": 0.01})

@@ -40,6 +40,48 @@ def test_sine_in_white_noise_at_the_band_edge():
     result = spectrum.sndr(tone(amplitude, 256) + white(sigma), 1000.0)
     assert result.sndr_db == pytest.approx(expected, abs=0.5)
     assert result.noise_bins == 256 - spectrum.DC_BINS - 1
+    assert result.restored_bins == 2
+
+
+def shaped(sigma, points, seed):
+    """White noise through (1 - z^-1)^2."""
+    values = np.random.default_rng(seed).normal(0.0, sigma, points + 2)
+    return values[2:] - 2 * values[1:-1] + values[:-2]
+
+
+def noise_against_the_bins(noise_records, k, band, points, osr):
+    """Measured noise and the old figure with nothing put back, both in dB against the noise
+    records' own bins 2 to band, each averaged over the records as powers."""
+    measured, old, true = [], [], []
+    for noise in noise_records:
+        result = spectrum.sndr(tone(0.5, k, points) + noise, k * CLOCK / points, osr=osr)
+        power = spectrum.power_spectrum(noise)
+        kept = [index for index in range(spectrum.DC_BINS, band + 1) if abs(index - k) > 1]
+        measured.append(result.noise_power)
+        old.append(power[kept].sum())
+        true.append(power[spectrum.DC_BINS:band + 1].sum())
+    return 10 * np.log10(np.mean(measured) / np.mean(true)), 10 * np.log10(np.mean(old) / np.mean(true))
+
+
+def test_shaped_noise_under_the_band_edge_tone():
+    # One record scatters by about 0.15 dB, so 100 fixed seeds are averaged.
+    records = [shaped(1e-3, POINTS, seed) for seed in range(1, 101)]
+    error, old_error = noise_against_the_bins(records, 256, 256, POINTS, spectrum.OSR)
+    assert abs(error) < 0.05
+    assert old_error < -0.1
+
+
+def test_white_noise_under_a_tone_on_bin_5_of_2048():
+    # band edge at bin 8, so bins 4 to 6 are three of the seven counted bins
+    records = [white(1e-3, 2048, seed) for seed in range(1, 2001)]
+    error, old_error = noise_against_the_bins(records, 5, 8, 2048, spectrum.OSR)
+    assert abs(error) < 0.1
+    assert old_error == pytest.approx(10 * np.log10(4 / 7), abs=0.1)
+
+
+def test_tone_without_noise_bins_below_it_is_refused():
+    with pytest.raises(MeasureError, match="noise-only"):
+        spectrum.sndr(tone(0.5, 4, 2048) + white(1e-3, 2048), 4 * CLOCK / 2048)
 
 
 def test_amplitude_factor_of_two():

@@ -68,8 +68,9 @@ echo "band = whole"
 print all
 setplot const
 destroy all
-* The signal band starts at 10 Hz, where the flicker budget starts.
-noise v(charge) vcm dec 20 10 1k 1
+* The band starts at the lower edge of bin 2 of a 2^16-point record at 256 kHz (1.5 bins of
+* 3.906 Hz), since the SNDR counts the noise from bin 2 up.
+noise v(charge) vcm dec 20 5.859375 1k 1
 echo "band = signal"
 print all
 .endc

@@ -15,7 +15,7 @@ TOP_BENCH = ROOT / "benches" / "top_bench.inc"
 
 BOLTZMANN = 1.380649e-23
 SEEDS = (1, 2)
-JOBS = 2
+JOBS = 1                # one worker beside the main thread, so two decks at most
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 OTA_NET = "xota_"
 
@@ -38,6 +38,7 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*(\S+)")
 POINT = re.compile(r"^gain_point = (\S+) (\S+)\s*$")
 NOISE = re.compile(r"^onoise_total\.m\.xdut\.(.+?)\.(msky130\w*)(?:\.(\w+))?\s*=\s*(\S+)\s*$")
+RESISTOR_NOISE = re.compile(r"^onoise_total_r\.xdut\.(.+?)(?:_(1overf|thermal))?\s*=\s*(\S+)\s*$")
 TOKEN = re.compile(r"\$(?:SIGNOFF_\w+|PARAMS|CCLK|ROOT)\b")
 FAILURE = re.compile(r"error|failed|aborted|singular|timestep too small|no convergence|transient op", re.IGNORECASE)
 STEPPING = re.compile(r"gmin stepping failed|source stepping failed", re.IGNORECASE)
@@ -166,9 +167,15 @@ def noise_split(log, ota, deck):
     devices = 0
     for line in log.splitlines():
         match = NOISE.match(line)
-        if not match:
-            continue
-        path, _, generator, value = match.groups()
+        if match:
+            path, _, generator, value = match.groups()
+        else:
+            # ngspice names a resistor onoise_total_r.xdut.PATH with _thermal and _1overf parts
+            match = RESISTOR_NOISE.match(line)
+            if not match:
+                continue
+            path, generator, value = match.groups()
+            generator = {"1overf": "1overf", "thermal": "id"}.get(generator)
         instance = path.split(".")[0]
         power = number(value, f"{deck}: noise of {instance}") ** 2
         if generator is None:
@@ -410,6 +417,29 @@ def slew(decks, deck, name):
     return {name: figure(found, "slew_vps", deck)}
 
 
+def sampled_floor(caps, temp_c):
+    """kT/C of the charge that Cs1 and Cd1 hold at the end of one phase, referred to u: kT C on
+    each capacitor over Cs1 squared, summed over both sides."""
+    kelvin = temp_c + 273.15
+    return sum(BOLTZMANN * kelvin * (caps[f"cs1{side}"] + caps[f"cd1{side}"]) / caps[f"cs1{side}"] ** 2
+               for side in "pn")
+
+
+def sampled_noise(phase1, switches2, floor1, floor2):
+    """Per-clock sampled noise of both phases and the figures that compare each with its floor.
+
+    The kit's MOS model under-reads a switch in triode, while the charge that a phase leaves on
+    its capacitors carries at least kT/C, so each phase takes the larger of the two.
+    """
+    for name, value in (("phase1", phase1), ("phase2", switches2), ("floor1", floor1), ("floor2", floor2)):
+        if not math.isfinite(value) or value <= 0:
+            raise BlocksError(f"sampled noise: {name} = {value!r} is not a positive power")
+    figures = {"phase1_noise_v2": phase1, "phase1_floor_v2": floor1, "phase1_noise_over_floor": phase1 / floor1,
+               "phase2_noise_v2": switches2, "phase2_floor_v2": floor2,
+               "phase2_noise_over_floor": switches2 / floor2}
+    return max(phase1, floor1) + max(switches2, floor2), figures
+
+
 def noise_figures(decks, caps, netlist, temp_c):
     # Devices make no noise in a transient, so every noise value is an estimate from .noise:
     # the charge that Cs1 and Cd1 hold at the end of each phase, integrated over frequency.
@@ -424,16 +454,14 @@ def noise_figures(decks, caps, netlist, temp_c):
     thermal2, _, switches2 = noise_split(whole2, ota, "integ1_noise_phase2")
     _, flicker_band, _ = noise_split(signal2, ota, "integ1_noise_phase2")
 
-    # Each side samples Cs1 and Cd1 onto one top plate, which gives kT/Cs1 + kT/Cd1 referred to
-    # u per side for ideal resistors. The check stops a run in which the switches are silent.
-    kelvin = temp_c + 273.15
-    expected = BOLTZMANN * kelvin * sum(1 / caps[name] for name in ("cs1p", "cd1p", "cs1n", "cd1n"))
+    # The check stops a run in which the switches are silent, which the floor would hide.
+    floor = sampled_floor(caps, temp_c)
     phase1 = switches1 + thermal1 + flicker1
-    if not 0.3 < phase1 / expected < 3:
-        raise BlocksError(f"integ1_noise_phase1: {phase1:.3e} V2 against {expected:.3e} V2 of kT/C, "
+    if not 0.3 < phase1 / floor < 3:
+        raise BlocksError(f"integ1_noise_phase1: {phase1:.3e} V2 against {floor:.3e} V2 of kT/C, "
                           "so the switches do not make their noise in .noise")
-    return {"ktc1_v2": phase1 + switches2, "ota1_noise_v2": thermal2, "ota1_flicker_v2": flicker_band}, \
-        {"phase1_over_ktc": phase1 / expected}
+    ktc, checks = sampled_noise(phase1, switches2, floor, floor)
+    return {"ktc1_v2": ktc, "ota1_noise_v2": thermal2, "ota1_flicker_v2": flicker_band}, checks
 
 
 def comparator_offsets(decks, header):
@@ -530,7 +558,10 @@ def main(argv):
     own = resource.getrusage(resource.RUSAGE_SELF)
     for name, seconds in sorted(checks["cpu"].items(), key=lambda item: -item[1]):
         print(f"deck {name} took {seconds:.2f} CPU s")
-    print(f"phase1_noise_over_ktc = {checks['phase1_over_ktc']:.4f}")
+    for phase in ("phase1", "phase2"):
+        print(f"{phase}_noise_v2 = {checks[f'{phase}_noise_v2']:.4e}")
+        print(f"{phase}_floor_v2 = {checks[f'{phase}_floor_v2']:.4e}")
+        print(f"{phase}_noise_over_floor = {checks[f'{phase}_noise_over_floor']:.4f}")
     print(f"blocks_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.2f}")
     return 0
 

@@ -83,6 +83,71 @@ def read_codes(path, t0, period, vth):
     return codes_from_waveforms(time, values[:, 0], values[:, 1], t0, period, vth)
 
 
+# CLOCK PHASES
+PHASE_NAMES = ("ph1", "ph2", "cclk")
+
+
+def rising_edges(time, values, vth):
+    """Times at which values rises through vth, interpolated between samples."""
+    above = values > vth
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (vth - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_phases(time, ph1, ph2, cclk, first_rise, period, vth, minimum=4):
+    """Number of clock periods checked; every one must hold exactly one rising edge of each phase.
+
+    Period n is named by its CLK rise at first_rise + n * period. Its window opens a quarter
+    period earlier, in the middle of the previous phase 2, because phase 1 can rise as little
+    as 2 ns after CLK and would sit on the edge of a window that opened with CLK. Phase 2 and
+    cclk follow the CLK fall by at most 45 ns (the clkgen testbench with cclk saved, at ss_cold
+    and ff_hot), so they stay about 930 ns inside the end. The check runs from the period of
+    the first cclk edge to the last period the record holds in full.
+    """
+    time = np.asarray(time, dtype=float)
+    phases = [np.asarray(values, dtype=float) for values in (ph1, ph2, cclk)]
+    if period <= 0:
+        raise MeasureError("the clock period must be positive")
+    if time.ndim != 1 or len(time) < 2 or any(values.shape != time.shape for values in phases):
+        raise MeasureError("the phases need one value for every time point, and at least two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time column goes backwards")
+
+    # Window index of every edge
+    lead = period / 4
+    edges = [rising_edges(time, values, vth) for values in phases]
+    slots = [np.floor((times - first_rise + lead) / period).astype(int) for times in edges]
+    if slots[2].size == 0:
+        raise MeasureError(f"no cclk rising edge through {vth:.3g} V in the record")
+    first = int(slots[2][0])
+    last = int(np.floor((time[-1] - first_rise + lead) / period)) - 1
+    count = last - first + 1
+    if count < minimum:
+        raise MeasureError(f"{max(count, 0)} whole clock periods from the first cclk edge, "
+                           f"the check needs {minimum}")
+
+    # Edges in each checked period
+    counts = np.zeros((3, count), dtype=int)
+    for row, slot in enumerate(slots):
+        inside = slot[(slot >= first) & (slot <= last)] - first
+        counts[row] = np.bincount(inside, minlength=count)
+    bad = np.flatnonzero((counts != 1).any(axis=0))
+    if bad.size:
+        column = bad[0]
+        faults = []
+        for name, edges_here in zip(PHASE_NAMES, counts[:, column]):
+            if edges_here == 0:
+                faults.append(f"no {name}")
+            elif edges_here > 1:
+                faults.append(f"{edges_here} {name} edges")
+        start = first_rise + (first + column) * period
+        raise MeasureError(f"{' and '.join(faults)} in the clock period of the CLK rise at "
+                           f"{start * 1e3:.4f} ms; {bad.size} of {count} periods miss or repeat a phase")
+    return count
+
+
 # FILTERS
 def triangular_window(length):
     k = np.arange(length)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -13,7 +14,7 @@ BINARY = "model_tb"
 DEFAULT_FOLDER = ROOT / "build/model"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FIGURES = ("clocks", "mean_code", "both_high", "x1_peak_v", "x1_high_v", "x1_low_v", "x2_peak_v",
-           "settled_us")
+           "integ1_offset_v", "settled_us")
 
 # Lint warnings of the model's style: blocking assignments in its clocked step, whole ints as
 # indices, and the computed delay of the wake process.
@@ -47,14 +48,21 @@ def binary(folder=DEFAULT_FOLDER):
 
 # RUN
 def run(executable, codes_path, params=None, ideal=False, noise=True, seed=1, points=2 ** 16,
-        settle=0, dc_fs=None, amplitude_dbfs=None, frequency_hz=None, cwd=None):
-    """Run the model once; returns its figures and its codes."""
+        settle=0, dc_fs=None, amplitude_dbfs=None, frequency_hz=None, phase_deg=0.0,
+        integ1_offset_v=None, cwd=None):
+    """Run the model once; returns its figures and its codes. integ1_offset_v, when given,
+    takes the place of the parameter file's offset of the first integrator."""
     if (dc_fs is None) == (amplitude_dbfs is None):
         raise ValueError("give dc_fs or amplitude_dbfs")
     if amplitude_dbfs is not None and frequency_hz is None:
         raise ValueError("a sine needs frequency_hz")
+    for name, value in (("phase_deg", phase_deg), ("integ1_offset_v", integ1_offset_v)):
+        if value is not None and not math.isfinite(value):
+            raise ValueError(f"{name} = {value} is not finite")
     arguments = [f"+points={points}", f"+settle={settle}", f"+seed={seed}",
-                 f"+codes={codes_path}"]
+                 f"+codes={codes_path}", f"+phase_deg={float(phase_deg)!r}"]
+    if integ1_offset_v is not None:
+        arguments.append(f"+integ1_offset_v={float(integ1_offset_v)!r}")
     if params is not None:
         arguments.append(f"+params={params}")
     if ideal:
@@ -90,7 +98,23 @@ def run(executable, codes_path, params=None, ideal=False, noise=True, seed=1, po
         raise ModelError(f"model ran {values['clocks']:.0f} clocks, expected {points}")
     if values["both_high"] != 0:
         raise ModelError(f"DP and DN both high in {values['both_high']:.0f} clocks")
+    if integ1_offset_v is not None and not math.isclose(values["integ1_offset_v"], integ1_offset_v,
+                                                        rel_tol=1e-6, abs_tol=1e-12):
+        raise ModelError(f"the model ran with integ1_offset_v = {values['integ1_offset_v']}, "
+                         f"not the {integ1_offset_v} asked for")
     return values, read_codes(codes_path, points)
+
+
+# WORST OF MANY RUNS
+def worst(runs):
+    """The run of lowest SNDR from (sndr_db, seed, offset_v) tuples; the first of equal ones."""
+    runs = list(runs)
+    if not runs:
+        raise ModelError("no model runs to pick the worst from")
+    for sndr_db, _, _ in runs:
+        if not math.isfinite(sndr_db):
+            raise ModelError(f"a model run gave an SNDR of {sndr_db}")
+    return min(runs, key=lambda run: run[0])
 
 
 def main(argv=None):

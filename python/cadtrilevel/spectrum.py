@@ -25,12 +25,23 @@ LEAKAGE_LIMIT_DBC = -60.0
 LEAKAGE_OVER_NOISE_DB = 20.0
 
 
+# The noise under the signal bins is taken from the noise-only bins k +- 2 and k +- 3, which
+# the window fills with noise exactly as it fills bins k - 1 to k + 1. Bin k + d gets the value
+# on the straight line from the mean of bins k - 3 and k - 2 (at k - 2.5) to the mean of bins
+# k + 2 and k + 3 (at k + 2.5). That is exact for a noise density that is linear over the seven
+# bins and reads high where it curves up steeply, as shaped noise does over the lowest bins.
+NEIGHBOUR_BINS = (2, 3)
+
+
 @dataclass(frozen=True)
 class Sndr:
     sndr_db: float
     signal_bin: int
     band_bin: int
-    noise_bins: int
+    noise_bins: int             # bins counted as noise, without those put back
+    restored_bins: int          # in-band signal bins whose noise is put back
+    signal_power: float
+    noise_power: float
     worst_spur_dbc: float
     worst_spur_bin: int
 
@@ -83,9 +94,10 @@ def power_spectrum(values):
 def sndr(values, frequency, clock=CLOCK_HZ, osr=OSR):
     """In-band SNDR of a record holding one coherent tone, band DC to clock / (2 osr).
 
-    Noise is the sum of the band bins from DC_BINS up, without the signal bins, and nothing is
-    put back for the bins left out. The worst spur is the largest noise bin against the tone's
-    own bin, so a coherent spur reads as its amplitude ratio.
+    Noise is the sum of the band bins from DC_BINS up, without the signal bins, plus an estimate
+    of the noise under each signal bin inside the band, which is also taken off the signal. The
+    worst spur is the largest noise bin against the tone's own bin, so a coherent spur reads as
+    its amplitude ratio.
     """
     values = np.asarray(values, dtype=float)
     points = len(values)
@@ -97,14 +109,20 @@ def sndr(values, frequency, clock=CLOCK_HZ, osr=OSR):
     band = points // (2 * osr)
     if k > band:
         raise MeasureError(f"the tone at bin {k} lies above the band edge at bin {band}")
-    if k - SIGNAL_HALF_WIDTH < DC_BINS:
-        raise MeasureError(f"the tone at bin {k} overlaps the DC bins 0 to {DC_BINS - 1}")
+    if k - max(NEIGHBOUR_BINS) < DC_BINS:
+        raise MeasureError(f"the tone at bin {k} leaves no noise-only bins k - 3 and k - 2 above the "
+                           f"DC bins 0 to {DC_BINS - 1}")
 
     spectrum = power_spectrum(values)
     signal_bins = np.arange(k - SIGNAL_HALF_WIDTH, k + SIGNAL_HALF_WIDTH + 1)
     noise_bins = np.setdiff1d(np.arange(DC_BINS, band + 1), signal_bins)
-    signal = spectrum[signal_bins].sum()
-    noise = spectrum[noise_bins].sum()
+    below = spectrum[[k - offset for offset in NEIGHBOUR_BINS]].mean()
+    above = spectrum[[k + offset for offset in NEIGHBOUR_BINS]].mean()
+    centre = sum(NEIGHBOUR_BINS) / len(NEIGHBOUR_BINS)
+    under = below + (above - below) * (signal_bins - (k - centre)) / (2 * centre)
+    restored = (signal_bins >= DC_BINS) & (signal_bins <= band)
+    signal = spectrum[signal_bins].sum() - under.sum()
+    noise = spectrum[noise_bins].sum() + under[restored].sum()
     if signal <= 0 or noise <= 0:
         raise MeasureError("the record holds no signal or no noise in the band")
 
@@ -123,7 +141,8 @@ def sndr(values, frequency, clock=CLOCK_HZ, osr=OSR):
 
     worst = noise_bins[int(np.argmax(spectrum[noise_bins]))]
     return Sndr(sndr_db=float(10 * np.log10(signal / noise)), signal_bin=k, band_bin=band,
-                noise_bins=len(noise_bins),
+                noise_bins=len(noise_bins), restored_bins=int(restored.sum()),
+                signal_power=float(signal), noise_power=float(noise),
                 worst_spur_dbc=float(10 * np.log10(spectrum[worst] / spectrum[k])),
                 worst_spur_bin=int(worst))
 

@@ -1,6 +1,8 @@
-"""Transistor spectrum of 2048 clocks against the model at the same corner, length and input."""
+"""Transistor records of 2048 clocks at several tone phases against the model at the same corner."""
 
 import argparse
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
@@ -10,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from cadtrilevel import model, spectrum
-from cadtrilevel.measure import MeasureError, codes_from_waveforms, read_wrdata
+from cadtrilevel.measure import MeasureError, clock_phases, codes_from_waveforms, read_wrdata
 from cadtrilevel.settle import crossing_time
 
 PERIOD = 3.90625e-6
@@ -19,11 +21,20 @@ POINTS = 2048
 SETTLE_CLOCKS = 64
 TONE_HZ = 625.0
 AMPLITUDE_DBFS = -3.0
-RECORDS = 15
+MODEL_GROUPS = 16
+
+
+@dataclass
+class Record:
+    phase_deg: float
+    codes: np.ndarray
+    inputs: np.ndarray
+    first_code_time: float
+    periods: int
 
 
 def transistor_codes(folder):
-    """Codes after READY and the comparator inputs at each decision."""
+    """Codes after READY, the comparator inputs at each decision and the time of the first code."""
     time, values = read_wrdata(folder / "bits.txt")
     if values.shape[1] != 4:
         raise MeasureError(f"{folder / 'bits.txt'} needs DP, DN, READY and the level")
@@ -49,7 +60,23 @@ def transistor_codes(folder):
         raise MeasureError("a code has no comparator clock in the period before it")
     decide = rises[index] - 0.5e-9
     inputs = np.column_stack([np.interp(decide, time_sums, sum1), np.interp(decide, time_sums, sum2)])
-    return codes[:POINTS], inputs
+    return codes[:POINTS], inputs, t0
+
+
+def counted_periods(folder):
+    """Clock periods of the whole run that hold one phase 1, one phase 2 and one comparator clock."""
+    time, values = read_wrdata(folder / "phases.txt")
+    if values.shape[1] != 3:
+        raise MeasureError(f"{folder / 'phases.txt'} needs ph1, ph2 and cclk")
+    ph1, ph2, cclk = values.T
+    return clock_phases(time, ph1, ph2, cclk, CLOCK_FIRST_RISE, PERIOD, float(np.max(ph1)) / 2,
+                        minimum=POINTS + SETTLE_CLOCKS)
+
+
+def read_record(phase_deg, folder):
+    folder = Path(folder)
+    codes, inputs, t0 = transistor_codes(folder)
+    return Record(phase_deg, codes, inputs, t0, counted_periods(folder))
 
 
 def wrong_decisions(codes, inputs):
@@ -61,65 +88,140 @@ def wrong_decisions(codes, inputs):
     return np.flatnonzero(wrong), sizes
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner")
-    parser.add_argument("run", help="run folder of the spectrum deck")
-    parser.add_argument("params", help="parameter file of the model bench at the same corner")
-    parser.add_argument("png")
-    args = parser.parse_args(argv)
-    folder = Path(args.run)
+def model_phase(record):
+    """Tone phase of the model run whose record starts on the same phase of the tone.
 
-    codes, inputs = transistor_codes(folder)
-    wrong, sizes = wrong_decisions(codes, inputs)
-    transistors = spectrum.sndr(codes, TONE_HZ, clock=1 / PERIOD)
+    Transistor code j was decided at the end of the phase 1 half a clock before it was read, and
+    the model's code j takes the input of clock SETTLE_CLOCKS + 1 + j after its reset release.
+    """
+    sampled = record.first_code_time - PERIOD / 2
+    turns = TONE_HZ * (sampled - (SETTLE_CLOCKS + 1) * PERIOD)
+    return (record.phase_deg + 360.0 * turns) % 360.0
 
-    _, model_codes = model.run(model.binary(), folder / "model_codes.txt", params=args.params,
-                               noise=False, points=POINTS, settle=SETTLE_CLOCKS + 1,
-                               amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ)
-    modelled = spectrum.sndr(model_codes, TONE_HZ, clock=1 / PERIOD)
-    _, noisy_codes = model.run(model.binary(), folder / "model_noise_codes.txt", params=args.params,
-                               points=POINTS, settle=SETTLE_CLOCKS + 1,
-                               amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ)
-    noisy = spectrum.sndr(noisy_codes, TONE_HZ, clock=1 / PERIOD)
 
-    # With four noise bins in the band, a 2048-clock SNDR scatters by several dB from record to
-    # record. The model's scatter over later records of the same run shows how much.
-    later = []
-    for start in range(1, RECORDS + 1):
-        _, codes_later = model.run(model.binary(), folder / "model_later_codes.txt", params=args.params,
-                                   noise=False, points=POINTS, settle=SETTLE_CLOCKS + 1 + start * POINTS,
-                                   amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ)
-        later.append(spectrum.sndr(codes_later, TONE_HZ, clock=1 / PERIOD).sndr_db)
+def mean_noise(results):
+    """In-band noise over signal, averaged over records as powers."""
+    return float(np.mean([10 ** (-result.sndr_db / 10) for result in results]))
 
-    print(f"corner = {args.corner}")
-    print(f"transistor_sndr_db = {transistors.sndr_db:.2f}")
-    print(f"model_sndr_db = {modelled.sndr_db:.2f}")
-    print(f"model_noise_sndr_db = {noisy.sndr_db:.2f}")
-    print(f"model_later_records = {RECORDS}")
-    print(f"model_later_min_sndr_db = {min(later):.2f}")
-    print(f"model_later_max_sndr_db = {max(later):.2f}")
-    print(f"wrong_decisions = {len(wrong)}")
-    print(f"wrong_largest_input_mv = {1e3 * sizes[wrong].max() if len(wrong) else 0.0:.3f}")
 
+def as_db(noise):
+    return -10 * np.log10(noise)
+
+
+def nominal_parameters(params, folder):
+    """The parameter file as the transistor deck runs: no capacitor mismatch and no comparator
+    offset, since the deck draws no mismatch and each StrongARM and its summing arrays are
+    symmetric. Every other value is kept."""
+    lines = Path(params).read_text().splitlines()
+    zeroed = {"mim_sigma", "comp1_offset_v", "comp2_offset_v"}
+    found = set()
+    for number, line in enumerate(lines):
+        name = line.split(" = ")[0]
+        if name in zeroed:
+            lines[number] = f"{name} = 0"
+            found.add(name)
+    if found != zeroed:
+        raise MeasureError(f"{params} has no {', '.join(sorted(zeroed - found))}")
+    path = folder / "params_nominal.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def model_records(params, folder, records, group, noise):
+    results, codes = [], []
+    for number, record in enumerate(records):
+        _, record_codes = model.run(model.binary(), folder / f"model_codes_{number}.txt", params=params,
+                                    noise=noise, points=POINTS,
+                                    settle=SETTLE_CLOCKS + 1 + group * POINTS,
+                                    amplitude_dbfs=AMPLITUDE_DBFS, frequency_hz=TONE_HZ,
+                                    phase_deg=model_phase(record))
+        results.append(spectrum.sndr(record_codes, TONE_HZ, clock=1 / PERIOD))
+        codes.append(record_codes)
+    return results, codes
+
+
+def mean_spectrum(codes):
+    power = np.mean([spectrum.power_spectrum(values) for values in codes], axis=0)
+    k = spectrum.signal_bin(TONE_HZ, 1 / PERIOD, POINTS)
+    return power / power[k - 1:k + 2].sum()
+
+
+def plot(corner, transistor_codes_list, model_codes_list, png):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     frequency = np.arange(POINTS // 2 + 1) / (PERIOD * POINTS)
-    for values, label in ((codes, "transistors"), (model_codes, "model, noise off")):
-        power = spectrum.power_spectrum(values)
-        k = transistors.signal_bin
-        axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / power[k - 1:k + 2].sum() + 1e-300),
-                      linewidth=0.6, label=label)
+    for codes, label in ((transistor_codes_list, "transistors"), (model_codes_list, "model, noise off")):
+        axes.semilogx(frequency[1:], 10 * np.log10(mean_spectrum(codes)[1:] + 1e-300), linewidth=0.6,
+                      label=label)
     axes.axvline(1000, color="grey", linestyle="--", linewidth=0.8)
     axes.set_ylim(-140, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power per bin (dBc)")
-    axes.set_title(f"{args.corner}, -3 dBFS 625 Hz, 2048 clocks, Hann, integ1 extracted", fontsize=9)
+    axes.set_title(f"{corner}, -3 dBFS 625 Hz, mean of {len(transistor_codes_list)} records of "
+                   f"{POINTS} clocks, integ1 extracted", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(args.png, dpi=110)
+    figure.savefig(png, dpi=110)
     plt.close(figure)
 
 
+def record_argument(text):
+    phase, separator, folder = text.partition("=")
+    if not separator:
+        raise argparse.ArgumentTypeError(f"'{text}' is not PHASE=FOLDER")
+    try:
+        return float(phase), Path(folder)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{phase}' is not a tone phase in degrees") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner")
+    parser.add_argument("params", help="parameter file of the model bench at the same corner")
+    parser.add_argument("png")
+    parser.add_argument("records", nargs="+", type=record_argument, metavar="PHASE=FOLDER",
+                        help="tone phase in degrees and the run folder of the spectrum deck")
+    args = parser.parse_args(argv)
+    work = Path(args.records[0][1]).parent / f"model_{args.corner}"
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        params = nominal_parameters(args.params, work)
+        records = [read_record(phase, folder) for phase, folder in args.records]
+        transistors = [spectrum.sndr(record.codes, TONE_HZ, clock=1 / PERIOD) for record in records]
+        same, same_codes = model_records(params, work, records, 0, noise=False)
+        noisy, _ = model_records(params, work, records, 0, noise=True)
+        groups = [mean_noise(same)]
+        for group in range(1, MODEL_GROUPS):
+            groups.append(mean_noise(model_records(params, work, records, group, noise=False)[0]))
+    except MeasureError as error:
+        print(f"transistor_spectrum: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner = {args.corner}")
+    for record, result, modelled in zip(records, transistors, same):
+        wrong, sizes = wrong_decisions(record.codes, record.inputs)
+        largest = 1e3 * sizes[wrong].max() if len(wrong) else 0.0
+        print(f"record phase {record.phase_deg:g}: transistor_sndr_db = {result.sndr_db:.2f}, "
+              f"model_sndr_db = {modelled.sndr_db:.2f}, clock_periods = {record.periods}, "
+              f"wrong_decisions = {len(wrong)}, wrong_largest_input_mv = {largest:.3f}")
+    transistor_db = as_db(mean_noise(transistors))
+    model_db = as_db(groups[0])
+    low, high = as_db(max(groups)), as_db(min(groups))
+    print(f"records = {len(records)}")
+    print(f"transistor_mean_sndr_db = {transistor_db:.2f}")
+    print(f"model_mean_sndr_db = {model_db:.2f}")
+    print(f"model_noise_mean_sndr_db = {as_db(mean_noise(noisy)):.2f}")
+    print(f"model_groups = {MODEL_GROUPS}")
+    print(f"model_group_min_sndr_db = {low:.2f}")
+    print(f"model_group_max_sndr_db = {high:.2f}")
+    print(f"difference_db = {transistor_db - model_db:.2f}")
+    print(f"within_model_spread = {int(low <= transistor_db <= high)}")
+    print(f"wrong_decisions = {sum(len(wrong_decisions(r.codes, r.inputs)[0]) for r in records)}")
+    plot(args.corner, [record.codes for record in records], same_codes, args.png)
+    return 0
+
+
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

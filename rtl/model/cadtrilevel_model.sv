@@ -271,6 +271,7 @@ module cadtrilevel_model (
 
     // offsets
     integ1_offset_v = ideal ? 0.0 : value_of("integ1_offset_v", 0.0);
+    void'($value$plusargs("integ1_offset_v=%f", integ1_offset_v));
     comp_offset_v[0] = ideal ? 0.0 : value_of("comp1_offset_v", 0.0);
     comp_offset_v[1] = ideal ? 0.0 : value_of("comp2_offset_v", 0.0);
     comp_hysteresis_v = ideal ? 0.0 : value_of("comp_hysteresis_v", 0.0);

@@ -35,6 +35,7 @@ module model_tb;
     real   dc_fs;
     real   amplitude_dbfs;
     real   frequency_hz;
+    real   phase_deg;
     real   amplitude_v;
     bit    sine;
     string path;
@@ -50,6 +51,8 @@ module model_tb;
     settle = 0;
     void'($value$plusargs("points=%d", points));
     void'($value$plusargs("settle=%d", settle));
+    phase_deg = 0.0;
+    void'($value$plusargs("phase_deg=%f", phase_deg));
     sine = $value$plusargs("amplitude_dbfs=%f", amplitude_dbfs);
     if (sine) begin
       if (!$value$plusargs("frequency_hz=%f", frequency_hz))
@@ -97,7 +100,8 @@ module model_tb;
     for (int clock = 0; clock < settle + points; clock++) begin
       if (clock == 0)
         rst = 1'b0;
-      u = sine ? amplitude_v * $sin(2.0 * PI * frequency_hz * clock / CLOCK_HZ) : amplitude_v;
+      u = sine ? amplitude_v * $sin(2.0 * PI * frequency_hz * clock / CLOCK_HZ + PI * phase_deg / 180.0)
+               : amplitude_v;
       clk = 1'b1;
       #(HALF_PERIOD_NS) clk = 1'b0;
       #(HALF_PERIOD_NS);
@@ -125,6 +129,7 @@ module model_tb;
     $display("x1_high_v = %.6f", x1_high);
     $display("x1_low_v = %.6f", x1_low);
     $display("x2_peak_v = %.6f", x2_peak);
+    $display("integ1_offset_v = %.9e", dut.integ1_offset_v);
     if (settled_time < 0.0)
       $display("settled_us = none");
     else

@@ -18,6 +18,8 @@ The model (rtl/model/cadtrilevel_model.sv) steps the charge equations of the loo
 | +ideal | architecture capacitors, 0.9 V reference, no error and no noise; the file is not used |
 | +noise=0 | noise off, every other error kept |
 | +seed=N | seed of the mismatch and noise draws (default 1) |
+| +integ1_offset_v=X | offset of the first integrator in V, in place of the file's value (also under +ideal) |
+| +phase_deg=X | phase of the testbench's tone in degrees (model_tb, default 0) |
 
 ## Equations
 
@@ -48,7 +50,14 @@ The summing node of each side of each array, reset to VCM in phase 2, moves in p
 
 with the threshold plate at t = −vref/2 (REFN) on the p side and +vref/2 (REFP) on the n side. The first array takes the p inputs on its p side and decides y > 1/2; the second takes them swapped and decides y < −1/2. A comparator decides high when sp − sn exceeds its trip point, which is its offset (comp1_offset_v for DP, comp2_offset_v for DN) plus comp_hysteresis_v after a stored high. The DAC takes v = +1 when DP is high and DN low, −1 for the reverse, and 0 otherwise, so DP acts only while DN is low and DN only while DP is low.
 
-Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 count 4 units, Ci1 8 and Cs2 half a unit. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise. The draws come from a xorshift64* generator with a Box-Muller step, which repeats exactly in Verilator and Icarus. $dist_normal was dropped because the Verilator build gave other codes than Icarus with it, and noise that moved the SNDR by 0.1 dB against 4 dB with Icarus, unless another process read the seed or the noise value (the codes of runs with and without such a probe differed, and Icarus agreed with the probed runs).
+Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 count 4 units, Ci1 8 and Cs2 half a unit. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise, and ktc1_v2 is held at or above the kT/C of the sampled capacitors in each phase:
+
+    floor     = Σ over both sides of kT (Cs1 + Cd1) / Cs1²
+    ktc1_v2   = max(phase 1 .noise, floor) + max(phase 2 switch .noise, floor)
+
+The kit's MOS noise model under-reads a switch in triode, while the charge left on Cs1 and Cd1 carries at least kT/C whatever the switch. The figures are set out in the note "First-integrator noise against its budget".
+
+The draws come from a xorshift64* generator with a Box-Muller step, which repeats exactly in Verilator and Icarus. $dist_normal was dropped because the Verilator build gave other codes than Icarus with it, and noise that moved the SNDR by 0.1 dB against 4 dB with Icarus, unless another process read the seed or the noise value (the codes of runs with and without such a probe differed, and Icarus agreed with the probed runs).
 
 ## Parameters
 
@@ -74,25 +83,32 @@ The three wake parameters are optional, also in a normal run, with typed default
 
 ## Testbench and measurement
 
-model_tb raises ENABLE, holds the reset for four clocks and releases it at the start of a phase 1. The input of clock n is applied at the start of its phase 1, with the tone's phase counted from the release. +settle=N clocks run before the +points=N codes are written, and the testbench prints clocks, mean_code, both_high, the x1 and x2 peaks and settled_us. python/cadtrilevel/model.py builds it (`make model`, build/model/model_tb) and runs it, and fails on a non-zero exit, a missing or garbled figure or codes file, a count other than the one asked for, or DP and DN high together.
+model_tb raises ENABLE, holds the reset for four clocks and releases it at the start of a phase 1. The input of clock n is applied at the start of its phase 1, with the tone's phase counted from the release:
 
-python/cadtrilevel/spectrum.py measures the SNDR of a record with one tone on an FFT bin. It uses a periodic Hann window, under which a tone on bin k fills bins k − 1, k and k + 1 alone, and these are the signal. Bins 0 and 1 hold the DC level and are left out. The noise is the sum of bins 2 to 256 (1 kHz, the band edge of a 2^16-point record at 256 kHz) without the signal bins, and nothing is put back for the bins left out, so white noise reads 0.05 dB high. A tone that is not on a bin is refused, as is a record whose largest in-band bin is not the tone or whose bins k ± 2 and k ± 3 reach −60 dBc, which a tone half a bin off does. The band-edge tone at bin 256 has its signal bin 257 outside the band.
+    u[n] = A sin(2π f n / fclk + φ),   A = vref · 10^(amplitude_dbfs / 20),   φ = phase_deg · π / 180
+ +settle=N clocks run before the +points=N codes are written, and the testbench prints clocks, mean_code, both_high, the x1 and x2 peaks and settled_us. python/cadtrilevel/model.py builds it (`make model`, build/model/model_tb) and runs it, and fails on a non-zero exit, a missing or garbled figure or codes file, a count other than the one asked for, or DP and DN high together.
+
+python/cadtrilevel/spectrum.py measures the SNDR of a record with one tone on an FFT bin. It uses a periodic Hann window, under which a tone on bin k fills bins k − 1, k and k + 1 alone, and these are the signal. Bins 0 and 1 hold the DC level and are left out. The noise is the sum of bins 2 to 256 (1 kHz, the band edge of a 2^16-point record at 256 kHz) without the signal bins, plus the noise under every signal bin that lies in the band. That noise is read from the noise-only bins k ± 2 and k ± 3: bin k + d takes the value on the straight line from the mean of bins k − 3 and k − 2 to the mean of bins k + 2 and k + 3, and the same amount is taken off the signal. For the band-edge tone at bin 256 the bins 255 and 256 are put back (bin 257 lies outside the band), which hold about 3.8% of the shaped in-band noise. A tone below bin 5 is refused, because its bins k − 3 and k − 2 fall on the DC bins. A tone that is not on a bin is refused, as is a record whose largest in-band bin is not the tone or whose bins k ± 2 and k ± 3 reach −60 dBc, which a tone half a bin off does.
+
+The straight line is exact for a noise density that is linear over the seven bins. Averaged over 100 records (seeds 1 to 100) of white noise through (1 − z^−1)² with a tone on bin 256, the noise reads 0.02 dB above the records' own bins 2 to 256, where nothing put back reads 0.17 dB low. A 2048-point record with the tone on bin 5 and the band edge at bin 8 puts back three of its seven bins. Over 2000 records white noise reads 0.03 dB high there (2.4 dB low with nothing put back), but (1 − z^−1)² noise, which curves up steeply over bins 2 to 8, reads 1.2 dB high, against 1.3 dB low with nothing put back. Records of that length should therefore be compared with each other rather than with a longer record.
+
+The model bench (benches/model_bench.py) runs a −3 dBFS tone on bin 256 (exactly 1 kHz) after 512 settling clocks, for seeds 1 to 16 (mismatch and noise draws) at each of three offsets of the first integrator: the file's integ1_offset_v and ±6 mV, the limit of the offset row, which covers every part that passes it. The noise-free SNDR moves by several dB with a DC level at the input, so a single run is a best case. sndr_db, which the locked row reads, is the worst of the 48 runs, and the bench also prints sndr_median_db, sndr_worst_seed, sndr_worst_offset_mv and the count of runs (sndr_runs), and keeps the codes of the worst run as codes_sndr.txt. spur_db and the x1 and x2 peaks are the largest of the 48 runs. sndr_ideal_db is one +ideal run at 1 kHz, and sndr_330_db one run on bin 85 (332.03 Hz) at seed 1 and the file's offset. At most two model runs go at once.
 
 ## Results
 
-All figures come from the model. The bench (`SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE`, commit 2ad1856) runs a −3 dBFS tone on bin 256 (exactly 1 kHz) and on bin 85 (332.03 Hz) after 512 settling clocks, seed 1.
+All figures come from the model, on the working tree after commit 77e3787. The three file rows come from `SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE`. The tt row comes from `signoff sim signoff/cadtrilevel.toml model --corner tt --out build/helper_model_tt`, whose parameters are block runs at tt on the extracted integ1 and the schematics of the other blocks, with the noise estimated from .noise and held at its kT/C floor. No other corner was run with this bench.
 
-| run | parameters | SNDR at 1 kHz | SNDR at 332 Hz | x1 / x2 peak |
-|---|---|---|---|---|
-| ideal | +ideal | 92.52 dB | 72.39 dB | 0.397 / 0.462 V |
-| clean | tests/cases/model/clean.txt | 92.74 dB | 72.39 dB | 0.397 / 0.462 V |
-| typical | tests/cases/model/typical.txt | 86.18 dB | 72.27 dB | 0.417 / 0.489 V |
+| run | worst SNDR at 1 kHz | worst seed, offset | median | SNDR at 332 Hz | largest spur | x1 / x2 peak |
+|---|---|---|---|---|---|---|
+| clean.txt | 88.97 dB | 1, −6 mV | 89.46 dB | 72.39 dB | −96.09 dBc | 0.415 / 0.494 V |
+| typical.txt | 85.42 dB | 9, +1 mV (file) | 86.21 dB | 72.27 dB | −93.99 dBc | 0.427 / 0.516 V |
+| tt block runs | 84.82 dB | 2, +0.079 mV (file) | 86.01 dB | 72.79 dB | −91.81 dBc | 0.431 / 0.494 V |
 
-typical.txt is a typed set, not a block run. It holds the drawn capacitors, cp1 = 0.35 pF, a gain of 72 dB falling to 62 dB at ±0.6 V, ugf 2.5 MHz and 1.8 V/us for ota1, integ1_offset_v = 1 mV, comparator offsets of 5 and −4 mV with 1 mV of hysteresis, mim_sigma = 0.1%, and noise from the budget of the architecture at 27 C (ktc1_v2 = 1.6e-8, ota1_noise_v2 = 6.4e-9, ota1_flicker_v2 = 4e-11 V²). Over seeds 1 to 5 it gives 85.8 to 86.6 dB with noise and 88.4 to 89.8 dB without. clean.txt is the same file with every error and noise set to zero and 120 dB of gain. The low tone stays at 72 dB in every run because the ideal loop puts its third harmonic in band at −72.5 dBc there, as the architecture notes.
+The +ideal run reads 92.50 dB at 1 kHz in every bench run. typical.txt is a typed set, not a block run. It holds the drawn capacitors, cp1 = 0.35 pF, a gain of 72 dB falling to 62 dB at ±0.6 V, ugf 2.5 MHz and 1.8 V/us for ota1, integ1_offset_v = 1 mV, comparator offsets of 5 and −4 mV with 1 mV of hysteresis, mim_sigma = 0.1%, and noise from the budget of the architecture at 27 C (ktc1_v2 = 1.6e-8, ota1_noise_v2 = 6.4e-9, ota1_flicker_v2 = 4e-11 V²). clean.txt is the same file with every error and noise set to zero and 120 dB of gain, so all its seeds give the same codes and only the offset moves its SNDR. The low tone stays near 72 dB in every run because the ideal loop puts its third harmonic in band at −72.5 dBc there, as the architecture notes.
 
-The ideal 92.5 dB is a favourable case. With the clean file, an integ1_offset_v of only 0.1 mV brings the 1 kHz figure to 88.8 dB, and 0.3 mV to 10 mV give 87.8 to 90.4 dB, while the largest in-band bin stays below −92 dBc. A DC level moves the pattern of the quantization noise, and the noise-free figure of a real corner is therefore near 88 to 89 dB, not 92. The comparator offsets alone cost 0.2 dB and the hysteresis 0.9 dB.
+The tt figure meets the 84 dB row by 0.8 dB and misses the 88 dB stretch. Its worst run sits at the file's offset, and the median is 1.2 dB above the worst, so the spread comes from the seeds as much as from the offset. In earlier single-seed runs, before the noise under the tone was put back, the comparator offsets alone cost 0.2 dB and the hysteresis 0.9 dB.
 
-The three runs take 1.3 CPU s together, without the block runs, and `make model` takes about 15 CPU s.
+The bench takes about 6 CPU s for its 50 model runs. At tt the block runs took 57 CPU s and the whole bench 63 CPU s, and `make model` takes about 15 CPU s.
 
 ## What the model leaves out
 
@@ -100,7 +116,7 @@ The three runs take 1.3 CPU s together, without the block runs, and `make model`
 - Reference noise and reference settling: REFP, REFN and VCM are ideal, and VCM is exactly their midpoint, so the DAC residue (Cd1p − Cd1n)(2 VCM − REFP − REFN) is zero.
 - Clock jitter, and any timing beyond the length of phase 2.
 - The spectrum of the flicker noise, which is taken as white with the same in-band power.
-- Offset of the first integrator from mismatch; integ1_offset_v is the systematic part only.
+- Offset of the first integrator from mismatch in a single run; integ1_offset_v is the systematic part, and the bench covers the rest by running the limits of the offset row.
 - Switch resistance, charge injection that depends on the signal, the voltage coefficient of the MIM capacitors, and settling of the summing nodes.
 - Settling that continues in phase 1, after the sampling plates have left the virtual ground.
 - Comparator decision time and metastability, and every common-mode effect, since the CMFB is ideal.
