@@ -115,12 +115,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit b184451 (``signoff run
-signoff/cadtrilevel.toml``) unless the row names another run. The clean-clone run of commit 5e1eadb gave the
-same figures. Transistor rows simulate integ1 as
+All figures come from the clean-clone CI run of commit 45ceafc (``signoff run
+signoff/cadtrilevel.toml``) unless the row names another run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
 real-number model on parameters that block runs made at the same corner through the same netlist,
-with the noise estimated from .noise. The corners are ss_cold (ss, 1.62 V, −40 °C, resistors and
+with the noise estimated from .noise and held at its kT/C floor in each phase. The SNDR is the
+worst of 16 seeds (noise and capacitor mismatch) at each of three offsets of the first integrator,
+its systematic value and ±6 mV, the offset row's limit. The corners are ss_cold (ss, 1.62 V, −40 °C, resistors and
 capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 .. list-table::
@@ -134,12 +135,19 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - ff_hot
      - Limit
      - Source
-   * - SNDR, DC to 1 kHz
+   * - SNDR, DC to 1 kHz, worst of 48 runs
      - −3 dBFS, 1 kHz, 2^16 clocks, Hann
-     - 87.5
-     - 86.4
-     - 85.9
+     - 85.72
+     - 84.82
+     - 84.21
      - ≥ 84 dB
+     - model
+   * - SNDR, median of the same runs
+     - same
+     - 86.60
+     - 86.01
+     - 85.57
+     -
      - model
    * - SNDR, ideal loop
      - same
@@ -150,37 +158,37 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - model, ideal mode
    * - SNDR at a low tone
      - −3 dBFS, 332 Hz
-     - 72.4
-     - 72.6
-     - 73.3
+     - 72.68
+     - 72.79
+     - 73.13
      -
      - model
-   * - Largest in-band spur
+   * - Largest in-band spur, largest of 48 runs
      - −3 dBFS, 1 kHz
-     - −93.7
-     - −95.3
-     - −92.6
+     - −92.00
+     - −91.81
+     - −90.13
      - dBc
      - model
    * - Windowed DC error, worst window start
      - −0.5 FS / +0.5 FS, triangular window of 256 clocks
      - 0.000 / 0.024
-     - 0.018 / 0.006
-     - 0.024 / 0.000
+     - 0.012 / 0.006
+     - 0.024 / −0.006
      - ±0.5 % FS
      - extracted
    * - Model minus transistors, mean over window starts
      - −0.5 FS / +0.5 FS
-     - 0.008 / −0.014
-     - −0.008 / 0.010
-     - −0.010 / 0.014
+     - 0.006 / −0.015
+     - −0.006 / 0.008
+     - −0.010 / 0.018
      - ±0.2 % FS
      - model and extracted
    * - Sine amplitude error
      - −3 dBFS, 1 kHz, sinc3 and fit
-     - 0.008
-     - −0.017
-     - −0.010
+     - 0.021
+     - −0.005
+     - −0.022
      - ±0.5 % FS
      - extracted
    * - First-integrator offset, abs(mean) + 3 sigma
@@ -372,21 +380,30 @@ Not met
 - The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot (schematic, CI run
   of b184451) against the 10 ns asked of a window of tens of ns. The comparators decide within the short window of the
   clock generator, and a longer window is not built.
-- The stretch SNDR of 88 dB is missed at every corner (85.9 to 87.5 dB, model, CI run of b184451). The .noise
-  estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker noise
-  40% over (note First-integrator noise against its budget).
-- The stretch offset of 3 mV is missed (3.25 mV, extracted, CI run of b184451).
-- Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of b184451), from the third harmonic that the chosen
+- The stretch SNDR of 88 dB is missed at every corner (84.21 to 85.72 dB, model, CI run of
+  45ceafc). With kT/C at its floor, the .noise estimates put ota1's thermal noise 1.6 times over
+  its budget share at tt and its flicker noise 40% over (note First-integrator noise against its
+  budget), and the worst SNDR is only 0.21 dB over the limit at ff_hot.
+- The stretch offset of 3 mV is missed (3.25 mV, extracted, CI run of 45ceafc).
+- Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of 45ceafc), from the third harmonic that the chosen
   NTF leaves in band.
 - The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
   over the noise floor stands two and three bins from the tone. They are left out of the plot.
-- The transistor spectrum of 2048 clocks (``make spectrum``, integ1 extracted, −3 dBFS at 625 Hz,
-  synthesised sequencer netlist, commit 9ded55f; the model on parameters from block runs at the same
-  corner on the working tree after commit f99ccb8) reads 90.8 dB at tt against 90.4 dB for the model
-  with its noise off, and 84.6 dB at ss_cold against 95.0 dB. Over 15 later records of 2048
-  clocks the model reads 88.6 to 98.7 dB at tt and 87.6 to 98.0 dB at ss_cold, so the tt record
-  agrees and the ss_cold record lies 3 dB below the model's range, a difference whose cause is
-  not split. In the same records 58 (tt) and 41 (ss_cold) of 2048 codes differ from the sign of
-  the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV at the summing node:
-  the top-level decks do not hold the short steps of the comparator bench through the decision.
-  With four noise bins in band, a 2048-clock SNDR scatters by several dB.
+- Four transistor records of 2048 clocks at each corner (records of ``make spectrum``, −3 dBFS at
+  625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, the circuits and decks of commit 77e3787
+  with the tone phase added) were compared with the model at the same tone phases, with its noise
+  off and no mismatch, since the decks draw none. At tt the noise averaged over the four records
+  gives 83.84 dB against 90.22 dB for the model, and 16 groups of four later model records span
+  85.20 to 91.03 dB, so the transistors carry 6.4 dB more in-band error than the model. The excess
+  stands mostly in bins 2 and 3 (250 to 375 Hz), near −100 dBc in every record against −112 to
+  −126 dBc for the model. A linear drift is not the cause (the fitted trends agree), nor is an
+  offset of the first integrator of up to 2 mV in the model (bins 2 and 3 stay at −105 dBc or
+  below). The split into charge injection, settling and decisions is not done. The records show 45
+  to 60 codes each that differ from the sign of the comparator input at the clock edge, and a rerun
+  with short steps through every decision had not finished when this was written.
+- At ss_cold three of the four records give 89.69 dB against 86.90 dB for the model, inside its
+  range of 83.91 to 90.81 dB. The fourth (tone at 180°) lost the whole clock period of the CLK rise
+  at 3.981 ms through an integration error at the CLK edge. The CLK edge of the benches now starts inside
+  its repeated pattern, where ngspice keeps its corners, and every top-level run counts its clock
+  phases (note Lost clock period). The eight records have not yet been rerun to
+  the end at the landed commit, so the comparison above stands on the earlier benches.

@@ -340,3 +340,16 @@ yet, the case stands in ``signoff/pending`` under its own key.
        back. The flicker noise is integrated from the lower edge of bin 2 (5.86 Hz).
      - Known-answer test with shaped noise over 100 seeded records: 0.02 dB against the records'
        own bins, where the old count reads 0.17 dB low.
+   * - 35
+     - Transistor records against the model. Single records of 2048 clocks scatter by several dB,
+       and one ss_cold record lost a whole clock period unseen. The lost period came from an
+       integration error: ngspice dropped the corners after the wrap of the repeating CLK PWL in a
+       quarter of the rising edges, and one long step across the edge flipped the retiming flop
+       of the clock generator.
+     - hides faults
+     - The CLK edge starts 10 ns inside its repeated pattern. Every top-level run counts one phase
+       1, one phase 2 and one comparator clock in each period and fails on a lost one. The spectrum
+       target runs four records a corner at four tone phases against the model at the same phases,
+       with 16 groups of model records as the error bar.
+     - Phase check in the sine, dc, wake and power benches and in ``make spectrum``; the tt excess
+       of 6.4 dB over the model is not split yet (datasheet, Not met; note Lost clock period).

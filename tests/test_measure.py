@@ -277,10 +277,14 @@ def test_wrong_period_fails(period):
         check(phase_pulses(26), end=FIRST_RISE + 25.5 * CLOCK_PERIOD, period=period)
 
 
-def test_missing_ph1_names_its_period():
+@pytest.mark.parametrize("phase, clock, message", [
+    ("ph1", 6, r"no ph1 in .* CLK rise at 0\.0239 ms; 1 of 10 "),
+    ("ph2", 11, r"no ph2 in .* CLK rise at 0\.0435 "),
+])
+def test_missing_pulse_names_its_period(phase, clock, message):
     pulses = phase_pulses(13)
-    del pulses["ph1"][6]
-    with pytest.raises(measure.MeasureError, match=r"no ph1 in .* CLK rise at 0\.0239 ms; 1 of 10 "):
+    del pulses[phase][clock]
+    with pytest.raises(measure.MeasureError, match=message):
         check(pulses)
 
 
@@ -290,13 +294,6 @@ def test_extra_cclk_fails():
     pulses["cclk"].append((rise + 1e-6, rise + 1.004e-6))
     pulses["cclk"].sort()
     with pytest.raises(measure.MeasureError, match=r"2 cclk edges in .* CLK rise at 0\.0161 "):
-        check(pulses)
-
-
-def test_missing_ph2_in_the_last_period_fails():
-    pulses = phase_pulses(13)
-    del pulses["ph2"][11]
-    with pytest.raises(measure.MeasureError, match=r"no ph2 in .* CLK rise at 0\.0435 "):
         check(pulses)
 
 

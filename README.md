@@ -57,15 +57,15 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit b184451 (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 45ceafc (`signoff run signoff/cadtrilevel.toml`), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 16 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV). Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 85.9 dB | ff_hot | met (stretch 88 dB missed) |
+| SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 84.21 dB | ff_hot | met (stretch 88 dB missed) |
 | windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0242% FS | ss_cold +0.5 FS, ff_hot -0.5 FS | met |
-| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | -0.0141% FS | ss_cold, +0.5 FS | met |
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.017% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.017% FS | tt | met |
+| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0182% FS | ff_hot, +0.5 FS | met |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0045% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.0217% FS | ff_hot | met |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
 | ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
 | ota1 DC gain over VCM ± 0.25 V per side (project row) | 66 dB at least | 69.5 dB | ff_hot | met |
@@ -85,9 +85,9 @@ Figures from the clean-clone CI run of commit b184451 (`signoff run signoff/cadt
 | comparator window minus decision for 0.1 mV (project row) | 10 ns at least | 1.30 ns | ff_hot | missed (pending) |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-The model reads 92.5 dB in its ideal mode and 72.4 to 73.3 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's SNDR to 71.5, 80.4 and 68.6 dB at tt, ss_cold and ff_hot (fault-check run on the working tree after commit f99ccb8), and the CI run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1.
+The model's worst SNDR is 84.82, 85.72 and 84.21 dB at tt, ss_cold and ff_hot, with medians over the 48 runs of 86.01, 86.60 and 85.57 dB, and every worst run sits at the systematic offset. It reads 92.5 dB in its ideal mode and 72.7 to 73.1 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 54.5 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The whole signoff run of cadtrilevel and integ1 took 1262 s of wall time on 8 cores and 127.0 CPU minutes of benches, over the budget of 90 (pending): the six dc runs took 66.1 minutes (block runs and model included), the three sine runs 31.0, the offset samples 9.8, wake 4.9, comp 4.7, comp_offset 3.6, model 3.4 and flow 1.3. The benches that this run added or extended (model, the block runs and model of the dc bench, comp on the clock generator, flow, and the peak measures of the sine and dc decks) account for about 17 of the 19.4 minutes over the run of commit ea30d28 (6.9 of them the block runs inside the dc runs). The clean-clone run of commit 5e1eadb, which changed documents, the plot script and the SNDR measurement's guard against tones off their bin, gave the same figures and verdicts in 1311 s and 128.9 CPU minutes, with the lock compared. The clean-clone run of commit 9461e8c, after the dc bench took its parameter file through the model bench's call, gave the same figures and verdicts again in 1399 s and 135.7 CPU minutes. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The run of commit 45ceafc shared the machine with nine long transistor records, so its times are not comparable with earlier runs: 4175 s of wall time and 213.4 CPU minutes of benches, the six dc runs 115.2 of them and the three sine runs 55.3. The clean-clone run of commit 9461e8c, on an unloaded machine, took 1399 s and 135.7 CPU minutes, over the budget of 90 (pending). This commit adds 48 model runs of about 0.2 s at each corner and the phase check of each top-level run, and restores the short steps at the rising CLK edges that ngspice had dropped in a quarter of the clocks (note Lost clock period). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -101,14 +101,14 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI run of b184451, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
+- The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI runs of b184451 and 45ceafc, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum` on commit 9ded55f, integ1 extracted).
-- The transistor spectrum of 2048 clocks at -3 dBFS and 625 Hz (same run, integ1 extracted) reads 90.8 dB at tt, with the model at 90.4 dB (noise off, parameters from block runs at that corner), and 84.6 dB at ss_cold, below the model's 87.6 to 98.0 dB over 16 records of the same length. The cause of the ss_cold gap is not split, and with four noise bins in band such a record scatters by several dB (datasheet, Not met).
-- The .noise estimates put ota1's thermal noise at twice its budget share at ff_hot and its flicker 40% over, which leaves the model's SNDR 1.9 dB over the limit at ff_hot (CI run of b184451; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
+- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, circuits of commit 77e3787) were compared with the model at the same tone phases, noise off and no mismatch. At tt the in-band noise averaged over the records gives 83.84 dB against 90.22 dB for the model, outside the model's range of 85.20 to 91.03 dB over 16 groups of four records, so the transistors carry 6.4 dB more in-band error. The excess stands mostly in bins 2 and 3 (250 to 375 Hz), near −100 dBc in every record against −112 to −126 dBc for the model, and neither a linear drift nor an offset of the first integrator of up to 2 mV in the model reproduces it. Its cause is not split yet. At ss_cold the three records that kept every phase give 89.69 dB against 86.90 dB, inside the model's range of 83.91 to 90.81 dB. The fourth lost a whole clock period through an integration error at a CLK edge, now fixed in the benches (note Lost clock period). The records have not been rerun complete at the landed commit (datasheet, Not met).
+- With kT/C held at its floor, the in-band noise of the first integrator exceeds the budget's thermal total at tt and ff_hot, and the model's worst SNDR is only 0.21 dB over the limit at ff_hot (CI run of 45ceafc; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
-- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.3 dB at 332 Hz (CI run of b184451).
+- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.7 to 73.1 dB at 332 Hz (CI run of 45ceafc).
 
 ## Use
 
@@ -116,6 +116,6 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs the 2048-clock transistor spectrum at tt and ss_cold (about an hour of CPU each) and compares it with the model at the same corner, length and input.
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (about an hour of CPU each, a line as each starts and ends). It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision.
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

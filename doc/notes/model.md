@@ -96,7 +96,7 @@ The model bench (benches/model_bench.py) runs a −3 dBFS tone on bin 256 (exact
 
 ## Results
 
-All figures come from the model, on the working tree after commit 77e3787. The three file rows come from `SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE`. The tt row comes from `signoff sim signoff/cadtrilevel.toml model --corner tt --out build/helper_model_tt`, whose parameters are block runs at tt on the extracted integ1 and the schematics of the other blocks, with the noise estimated from .noise and held at its kT/C floor. No other corner was run with this bench.
+All figures come from the model. The two file rows come from `SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE` on the working tree after commit 77e3787. The tt row comes from the model bench of the clean-clone CI run of commit 45ceafc, whose parameters are block runs at tt on the extracted integ1 and the schematics of the other blocks, with the noise estimated from .noise and held at its kT/C floor. The same run gives 85.72 dB at ss_cold and 84.21 dB at ff_hot.
 
 | run | worst SNDR at 1 kHz | worst seed, offset | median | SNDR at 332 Hz | largest spur | x1 / x2 peak |
 |---|---|---|---|---|---|---|

@@ -13,29 +13,25 @@ Phase 1's figure is the whole phase-1 total, and phase 2's is its part outside t
 
 We check the path on a stand-in integ1 with 1 kOhm resistors as switches and an ideal amplifier (test cases of the block characterisation). The same noise deck and code read 0.986 to 0.996 of the floor in both phases there, also with an unequal Cd1.
 
-## Figures at tt
+## Figures
 
-The figures come from `signoff sim signoff/cadtrilevel.toml model --corner tt --out build/helper_model_tt`, run on the working tree after commit 77e3787, with the extracted integ1 and the schematics of the other blocks. No other corner was run with the floor.
+The figures come from the model bench of the clean-clone CI run of commit 45ceafc, with the extracted integ1 and the schematics of the other blocks.
 
-| per clock (1e-9 V²) | .noise | floor | ratio |
+| per clock (1e-9 V²) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| phase 1, whole | 6.39 | 8.13 | 0.785 |
-| phase 2, switches | 2.30 | 8.13 | 0.283 |
+| phase 1 .noise, whole | 3.70 | 6.39 | 8.65 |
+| phase 2 .noise, switches | 1.44 | 2.30 | 3.34 |
+| floor of each phase | 5.60 | 8.13 | 11.04 |
+| phase 1 .noise over its floor | 0.662 | 0.785 | 0.784 |
+| phase 2 .noise over its floor | 0.257 | 0.283 | 0.303 |
 
-| in-band noise (1e-10 V²) | tt | budget at 85 C |
-|---|---|---|
-| kT/C of Cs1 and Cd1, both floors | 1.27 | 1.5 |
-| ota1 thermal | 0.78 | 0.5 |
-| ota1 flicker, 5.86 Hz to 1 kHz | 0.57 | 0.4 |
-| sum | 2.62 | 2.4 |
+The floor wins in both phases at every corner. At tt the kT/C part rises from 0.68 to 1.27e-10 V² in band, and with the OTA's thermal noise at 0.78 and its flicker noise from 5.86 Hz at 0.57 the sum is 2.62e-10 V², above the budget's thermal total of 2.4e-10 V² at 85 C. The flicker noise is integrated from the lower edge of bin 2 (1.5 bins of 3.906 Hz), the lowest frequency that the SNDR counts, which for a 1/f density is 12% more than from the earlier lower limit of 10 Hz.
 
-The floor wins in both phases, and the kT/C part rises from 0.68 to 1.27e-10 V². The flicker noise is integrated from the lower edge of bin 2 (1.5 bins of 3.906 Hz), the lowest frequency that the SNDR counts. For a 1/f density that is 12% more than from the earlier lower limit of 10 Hz. At tt and 27 C the sum already exceeds the budget's thermal total at 85 C, because the OTA's thermal noise is 1.6 times its share and its flicker noise 40% over.
+With this noise the model's worst SNDR at −3 dBFS and 1 kHz over 16 seeds at each of three offsets of the first integrator (the file's and ±6 mV) is 85.72, 84.82 and 84.21 dB at ss_cold, tt and ff_hot, with medians of 86.60, 86.01 and 85.57 dB. This meets the specification's 84 dB by 0.21 dB at ff_hot and misses the stretch of 88 dB.
 
-With this noise the model reads 84.82 dB at −3 dBFS and 1 kHz at tt, the worst of 16 seeds at each of three offsets of the first integrator (the file's and ±6 mV), with a median of 86.01 dB. This meets the specification's 84 dB by 0.8 dB and misses the stretch of 88 dB.
+## Earlier figures
 
-## Earlier corners
-
-Earlier runs of the same bench, before the floor, with the flicker integrated from 10 Hz and one model run at seed 1 and the systematic offset, gave the in-band figures below (1e-10 V²) and 86.4, 87.5 and 85.9 dB at tt, ss_cold and ff_hot. These are best cases. ss_cold and ff_hot have not been rerun, and ff_hot, whose OTA noise is largest, is the corner where the 84 dB row is most at risk.
+Before the floor, with the flicker integrated from 10 Hz and one model run at seed 1 and the systematic offset, the CI run of commit b184451 gave the in-band figures below (1e-10 V²) and 86.4, 87.5 and 85.9 dB at tt, ss_cold and ff_hot. These were best cases.
 
 | in-band noise (1e-10 V²) | ss_cold | tt | ff_hot |
 |---|---|---|---|
