@@ -389,21 +389,19 @@ Not met
   NTF leaves in band.
 - The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
   over the noise floor stands two and three bins from the tone. They are left out of the plot.
-- Four transistor records of 2048 clocks at each corner (records of ``make spectrum``, −3 dBFS at
-  625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, the circuits and decks of commit 77e3787
-  with the tone phase added) were compared with the model at the same tone phases, with its noise
-  off and no mismatch, since the decks draw none. At tt the noise averaged over the four records
-  gives 83.84 dB against 90.22 dB for the model, and 16 groups of four later model records span
-  85.20 to 91.03 dB, so the transistors carry 6.4 dB more in-band error than the model. The excess
-  stands mostly in bins 2 and 3 (250 to 375 Hz), near −100 dBc in every record against −112 to
-  −126 dBc for the model. A linear drift is not the cause (the fitted trends agree), nor is an
-  offset of the first integrator of up to 2 mV in the model (bins 2 and 3 stay at −105 dBc or
-  below). The split into charge injection, settling and decisions is not done. The records show 45
-  to 60 codes each that differ from the sign of the comparator input at the clock edge, and a rerun
-  with short steps through every decision had not finished when this was written.
-- At ss_cold three of the four records give 89.69 dB against 86.90 dB for the model, inside its
-  range of 83.91 to 90.81 dB. The fourth (tone at 180°) lost the whole clock period of the CLK rise
-  at 3.981 ms through an integration error at the CLK edge. The CLK edge of the benches now starts inside
-  its repeated pattern, where ngspice keeps its corners, and every top-level run counts its clock
-  phases (note Lost clock period). The eight records have not yet been rerun to
-  the end at the landed commit, so the comparison above stands on the earlier benches.
+- Four transistor records of 2048 clocks at each corner (records of ``make spectrum`` run as
+  ``signoff sim scripts/spectrum.toml spectrum --corner tt,ss_cold --at phase=0,90,180,270`` on the
+  circuits and decks of commit 45ceafc, −3 dBFS at 625 Hz, integ1 extracted) agree with the model
+  at the same tone phases, with its noise off and no mismatch, since the decks draw none. At tt the
+  noise averaged over the records gives 88.03 dB against 90.22 dB for the model, and at ss_cold
+  89.48 dB against 88.26 dB. Both lie inside the range of 16 groups of four later model records
+  (85.20 to 91.03 dB at tt, 83.13 to 89.76 dB at ss_cold), which is wide, because a 2048-clock
+  record holds seven noise bins in band. Every record kept one phase 1, one phase 2 and one
+  comparator clock in each of its 2133 or 2134 periods, and 27 to 48 codes a record differ from
+  the sign of the comparator input at the clock edge.
+- The same records on the circuits of commit 77e3787, before the CLK edge was moved, read 83.84 dB
+  at tt, 6.4 dB below the model, with the excess mostly at 250 to 375 Hz. ngspice had dropped the
+  corners of a quarter of the rising CLK edges there, and one ss_cold record lost a whole clock
+  period (note Lost clock period). The rerun of the tt record with short steps through every
+  comparator decision had not finished when this was written, so the decisions are not split from
+  the rest of the remaining 2.2 dB.

@@ -351,5 +351,6 @@ yet, the case stands in ``signoff/pending`` under its own key.
        1, one phase 2 and one comparator clock in each period and fails on a lost one. The spectrum
        target runs four records a corner at four tone phases against the model at the same phases,
        with 16 groups of model records as the error bar.
-     - Phase check in the sine, dc, wake and power benches and in ``make spectrum``; the tt excess
-       of 6.4 dB over the model is not split yet (datasheet, Not met; note Lost clock period).
+     - Phase check in the sine, dc, wake and power benches and in ``make spectrum``; four records a
+       corner at the landed CLK edge lie inside the model's spread at tt and ss_cold (datasheet,
+       Not met; note Lost clock period).

@@ -105,7 +105,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum` on commit 9ded55f, integ1 extracted).
-- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, circuits of commit 77e3787) were compared with the model at the same tone phases, noise off and no mismatch. At tt the in-band noise averaged over the records gives 83.84 dB against 90.22 dB for the model, outside the model's range of 85.20 to 91.03 dB over 16 groups of four records, so the transistors carry 6.4 dB more in-band error. The excess stands mostly in bins 2 and 3 (250 to 375 Hz), near −100 dBc in every record against −112 to −126 dBc for the model, and neither a linear drift nor an offset of the first integrator of up to 2 mV in the model reproduces it. Its cause is not split yet. At ss_cold the three records that kept every phase give 89.69 dB against 86.90 dB, inside the model's range of 83.91 to 90.81 dB. The fourth lost a whole clock period through an integration error at a CLK edge, now fixed in the benches (note Lost clock period). The records have not been rerun complete at the landed commit (datasheet, Not met).
+- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, circuits and decks of commit 45ceafc) agree with the model at the same tone phases, noise off and no mismatch: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at ss_cold, both inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13 to 89.76 dB). On the circuits of commit 77e3787, before the CLK edge was moved, the tt records read 83.84 dB, and one ss_cold record lost a clock period through an integration error at the CLK edge (note Lost clock period). The rerun with short steps through every comparator decision is not finished, so the remaining 2.2 dB at tt is not split (datasheet, Not met).
 - With kT/C held at its floor, the in-band noise of the first integrator exceeds the budget's thermal total at tt and ff_hot, and the model's worst SNDR is only 0.21 dB over the limit at ff_hot (CI run of 45ceafc; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.7 to 73.1 dB at 332 Hz (CI run of 45ceafc).
