@@ -200,8 +200,10 @@ def main(argv=None):
         return 1
 
     print(f"corner = {args.corner}")
+    wrong_total = 0
     for record, result, modelled in zip(records, transistors, same):
         wrong, sizes = wrong_decisions(record.codes, record.inputs)
+        wrong_total += len(wrong)
         largest = 1e3 * sizes[wrong].max() if len(wrong) else 0.0
         print(f"record phase {record.phase_deg:g}: transistor_sndr_db = {result.sndr_db:.2f}, "
               f"model_sndr_db = {modelled.sndr_db:.2f}, clock_periods = {record.periods}, "
@@ -218,7 +220,7 @@ def main(argv=None):
     print(f"model_group_max_sndr_db = {high:.2f}")
     print(f"difference_db = {transistor_db - model_db:.2f}")
     print(f"within_model_spread = {int(low <= transistor_db <= high)}")
-    print(f"wrong_decisions = {sum(len(wrong_decisions(r.codes, r.inputs)[0]) for r in records)}")
+    print(f"wrong_decisions = {wrong_total}")
     plot(args.corner, [record.codes for record in records], same_codes, args.png)
     return 0
 
