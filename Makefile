@@ -111,7 +111,7 @@ plots: venv model
 
 # TRANSISTOR SPECTRUM
 # Four records of 2048 clocks at each corner, one for each tone phase, all started at once: about
-# an hour of CPU each, outside CI.
+# 90 CPU minutes each, outside CI.
 SPECTRUM_CORNERS := tt ss_cold
 SPECTRUM_PHASES := 0 90 180 270
 spectrum: venv seq-routed layout model

@@ -389,19 +389,19 @@ Not met
   NTF leaves in band.
 - The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
   over the noise floor stands two and three bins from the tone. They are left out of the plot.
-- Four transistor records of 2048 clocks at each corner (records of ``make spectrum`` run as
-  ``signoff sim scripts/spectrum.toml spectrum --corner tt,ss_cold --at phase=0,90,180,270`` on the
-  circuits and decks of commit 45ceafc, −3 dBFS at 625 Hz, integ1 extracted) agree with the model
-  at the same tone phases, with its noise off and no mismatch, since the decks draw none. At tt the
-  noise averaged over the records gives 88.03 dB against 90.22 dB for the model, and at ss_cold
+- Four transistor records of 2048 clocks at each corner (``make spectrum`` on commit ee41ae3,
+  −3 dBFS at 625 Hz, the tone at 0, 90, 180 and 270°, integ1 extracted) agree with the model at the
+  same tone phases, with its noise off and no mismatch, since the decks draw none. At tt the noise
+  averaged over the records gives 88.03 dB against 90.22 dB for the model, and at ss_cold
   89.48 dB against 88.26 dB. Both lie inside the range of 16 groups of four later model records
   (85.20 to 91.03 dB at tt, 83.13 to 89.76 dB at ss_cold), which is wide, because a 2048-clock
   record holds seven noise bins in band. Every record kept one phase 1, one phase 2 and one
-  comparator clock in each of its 2133 or 2134 periods, and 27 to 48 codes a record differ from
-  the sign of the comparator input at the clock edge.
-- The same records on the circuits of commit 77e3787, before the CLK edge was moved, read 83.84 dB
-  at tt, 6.4 dB below the model, with the excess mostly at 250 to 375 Hz. ngspice had dropped the
-  corners of a quarter of the rising CLK edges there, and one ss_cold record lost a whole clock
-  period (note Lost clock period). The rerun of the tt record with short steps through every
-  comparator decision had not finished when this was written, so the decisions are not split from
-  the rest of the remaining 2.2 dB.
+  comparator clock in each of its 2133 or 2134 periods. 27 to 48 codes a record differ from the
+  sign of the comparator input at the clock edge, for inputs of up to 9.9 mV.
+- The tt record at 0°, run again with a breakpoint every 0.08 ns through each comparator decision
+  (``spectrum_decisions`` deck, circuits of commit 45ceafc), reads 92.45 dB against 92.72 dB for
+  the model, where the same record with the ordinary steps reads 90.20 dB. On that record the
+  difference moves with the time step through the decisions and is taken as numerical (note
+  Decisions in the tt spectrum record).
+  Most of the tt gap lies in the record at 270° (84.65 dB against 92.68 dB), which was not rerun
+  with the short steps.

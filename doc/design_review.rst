@@ -352,5 +352,7 @@ yet, the case stands in ``signoff/pending`` under its own key.
        target runs four records a corner at four tone phases against the model at the same phases,
        with 16 groups of model records as the error bar.
      - Phase check in the sine, dc, wake and power benches and in ``make spectrum``; four records a
-       corner at the landed CLK edge lie inside the model's spread at tt and ss_cold (datasheet,
-       Not met; note Lost clock period).
+       corner at the landed CLK edge lie inside the model's spread at tt and ss_cold. The tt record
+       at 0° with short steps through every decision agrees with the model within 0.27 dB, 2.25 dB
+       closer than with the ordinary steps (datasheet, Not met; notes Lost clock period and
+       Decisions in the tt spectrum record).

@@ -104,8 +104,8 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI runs of b184451 and 45ceafc, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
-- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum runs 58 codes at tt and 41 at ss_cold differ from the sign of the comparator input at the clock edge, for inputs of up to 10.1 and 4.7 mV (`make spectrum` on commit 9ded55f, integ1 extracted).
-- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, circuits and decks of commit 45ceafc) agree with the model at the same tone phases, noise off and no mismatch: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at ss_cold, both inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13 to 89.76 dB). On the circuits of commit 77e3787, before the CLK edge was moved, the tt records read 83.84 dB, and one ss_cold record lost a clock period through an integration error at the CLK edge (note Lost clock period). The rerun with short steps through every comparator decision is not finished, so the remaining 2.2 dB at tt is not split (datasheet, Not met).
+- Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum records 27 to 48 codes a record differ from the sign of the comparator input at the clock edge, for inputs of up to 9.9 mV at tt and 6.0 mV at ss_cold (`make spectrum` on commit ee41ae3, integ1 extracted).
+- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, `make spectrum` on commit ee41ae3) agree with the model at the same tone phases, noise off and no mismatch: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at ss_cold, both inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13 to 89.76 dB). The tt record at 0° with short steps through every comparator decision reads 92.45 dB against 92.72 dB for the model and 90.20 dB with the ordinary steps, so on that record the difference is numerical; the record at 270°, which holds most of the tt gap (84.65 dB), was not rerun that way (note Decisions in the tt spectrum record).
 - With kT/C held at its floor, the in-band noise of the first integrator exceeds the budget's thermal total at tt and ff_hot, and the model's worst SNDR is only 0.21 dB over the limit at ff_hot (CI run of 45ceafc; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.7 to 73.1 dB at 332 Hz (CI run of 45ceafc).
@@ -116,6 +116,6 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (about an hour of CPU each, a line as each starts and ends). It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision.
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, a line as each starts and ends). It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

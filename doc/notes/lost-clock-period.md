@@ -8,4 +8,4 @@ Normally the first step after the CLK breakpoint is 0.05 ns, and the corners of 
 
 The rising edge now starts 10 ns into the pattern, and the pattern's delay is 10 ns shorter, so CLK is unchanged in time. A power run at tt (`signoff sim signoff/cadtrilevel.toml power --corner tt`) then kept every corner of all 22 rising edges, where the same deck before the change dropped them at 2 edges. Every top-level bench counts one phase 1, one phase 2 and one comparator clock in each period and fails a run that misses one.
 
-The eight records run again with the moved edge (circuits and decks of commit 45ceafc) kept every corner of every rising edge and every clock period, and took 7% more time points. At tt the in-band noise over the four records fell from 83.84 dB, 6.4 dB below the model, to 88.03 dB against the model's 90.22 dB, inside the model's spread, so most of the earlier tt excess was the same integration error.
+The eight records run again with the moved edge (circuits and decks of commit 45ceafc) kept every corner of every rising edge and every clock period, and took 7% more time points. At tt the in-band noise over the four records fell from 83.84 dB, 6.4 dB below the model, to 88.03 dB against the model's 90.22 dB, inside the model's spread, so most of the earlier tt excess was the same integration error. The tt record at 0° run again with short steps through every comparator decision agrees with the model within 0.27 dB (note Decisions in the tt spectrum record).
