@@ -116,7 +116,8 @@ Electrical characteristics
 --------------------------
 
 All figures come from the clean-clone CI run of commit 45ceafc (``signoff run
-signoff/cadtrilevel.toml``) unless the row names another run. Transistor rows simulate integ1 as
+signoff/cadtrilevel.toml``) unless the row names another run; the run of bfc682b gave the same
+figures. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
 real-number model on parameters that block runs made at the same corner through the same netlist,
 with the noise estimated from .noise and held at its kT/C floor in each phase. The SNDR is the
