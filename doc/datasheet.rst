@@ -400,7 +400,7 @@ Not met
   comparator clock in each of its 2133 or 2134 periods. 27 to 48 codes a record differ from the
   sign of the comparator input at the clock edge, for inputs of up to 9.9 mV.
 - The tt record at 0°, run again with a breakpoint every 0.08 ns through each comparator decision
-  (``spectrum_decisions`` deck, circuits of commit 45ceafc), reads 92.45 dB against 92.72 dB for
+  (``spectrum_decisions`` deck, circuits of commit 45ceafc, integ1 extracted), reads 92.45 dB against 92.72 dB for
   the model, where the same record with the ordinary steps reads 90.20 dB. On that record the
   difference moves with the time step through the decisions and is taken as numerical (note
   Decisions in the tt spectrum record).

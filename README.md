@@ -87,7 +87,7 @@ Figures from the clean-clone CI run of commit 45ceafc (`signoff run signoff/cadt
 
 The model's worst SNDR is 84.82, 85.72 and 84.21 dB at tt, ss_cold and ff_hot, with medians over the 48 runs of 86.01, 86.60 and 85.57 dB, and every worst run sits at the systematic offset. It reads 92.5 dB in its ideal mode and 72.7 to 73.1 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 54.5 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit bfc682b, on an unloaded machine with 8 cores, took 1535 s of wall time (1407 s of them in the signoff runs) and 141.1 CPU minutes of benches, the six dc runs 73.4 of them, the three sine runs 34.6, the offset samples 10.8, wake 5.7, comp 4.8, model 4.1 and comp_offset 4.0. That is 5.4 minutes more than the run of commit 9461e8c and over the budget of 90 (pending). Of the increase, the 48 model runs at each corner take about 0.7 minutes. The rest lies in the dc and sine runs, whose decks now keep the short steps at the rising CLK edges that ngspice had dropped in a quarter of the clocks (7% more time points in the spectrum records, note Lost clock period); the benches themselves are unchanged. The run of commit 45ceafc shared the machine with nine long transistor records (4175 s, 213.4 CPU minutes) and is not compared. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit bfc682b, on an unloaded machine with 8 cores, took 1535 s of wall time (1407 s of them in the signoff runs) and 141.1 CPU minutes of benches, the six dc runs 73.4 of them, the three sine runs 34.6, the offset samples 10.8, wake 5.7, comp 4.8, model 4.1 and comp_offset 4.0. That is 5.4 minutes more than the run of commit 9461e8c and over the budget of 90 (pending). Of the increase, the 48 model runs at each corner take about 0.7 minutes. The dc and sine runs took 73.4 and 34.6 minutes against 66.1 and 31.0 in the run of commit b184451. Their decks now start the CLK edge inside its repeating pattern, where ngspice keeps the short steps that it had dropped in a quarter of the rising edges, and count their clock phases (note Lost clock period). The moved edge took 7% more time points in the spectrum records; the time points of the CI runs were not counted, so the split of the increase is not measured. The run of commit 45ceafc shared the machine with nine long transistor records (4175 s, 213.4 CPU minutes) and is not compared. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
