@@ -18,9 +18,10 @@ AMPLITUDE_DBFS = -3.0
 TONE_BIN = 256          # exactly 1 kHz
 LOW_TONE_BIN = 85       # 332.03 Hz, where the ideal loop puts its third harmonic in band
 SEED = 1
-SEEDS = range(1, 17)
+SEEDS = range(1, 65)    # 64 seeds at each offset, since the worst of 16 missed the tail by up to 1 dB
 OFFSET_LIMIT_V = 6e-3   # offset row limit, so every part that passes it is covered
 JOBS = 2
+MIN_RUNS = 192
 
 
 def parameter_file(folder, given=None):
@@ -46,6 +47,11 @@ def tone_run(executable, folder, name, params, bin_number, ideal=False, seed=SEE
     return figures, spectrum.sndr(codes, frequency)
 
 
+def sweep_jobs():
+    """(seed, offset) of every SNDR run: None is the parameter file's own offset."""
+    return [(seed, offset_v) for offset_v in (None, OFFSET_LIMIT_V, -OFFSET_LIMIT_V) for seed in SEEDS]
+
+
 def sndr_sweep(executable, folder, params):
     """Every seed at the file's offset of the first integrator and at both limits of the offset
     row. The worst run's codes are kept as codes_sndr.txt, the others are removed."""
@@ -55,10 +61,12 @@ def sndr_sweep(executable, folder, params):
         figures, result = tone_run(executable, folder, name, params, TONE_BIN, seed=seed, offset_v=offset_v)
         return name, figures, result
 
-    jobs = [(seed, offset_v) for offset_v in (None, OFFSET_LIMIT_V, -OFFSET_LIMIT_V) for seed in SEEDS]
+    jobs = sweep_jobs()
     with ThreadPoolExecutor(JOBS) as pool:
         runs = list(pool.map(one, jobs))
 
+    if len(runs) < MIN_RUNS:
+        raise MeasureError(f"{len(runs)} SNDR runs, fewer than {MIN_RUNS}")
     summary = [(result.sndr_db, seed, figures["integ1_offset_v"])
                for (seed, _), (_, figures, result) in zip(jobs, runs)]
     picked = model.worst(summary)

@@ -16,8 +16,8 @@ RAIL_PITCH = 0.8
 LANE = 0.75       # gate stub pitch at a device's left end
 TRACK_PITCH = 0.62
 TRACK_W = 0.32
-UNIT = 15.81      # MIM unit plate, 0.5 pF
-UNIT_PITCH = 17.6
+UNIT = 27.39      # MIM unit plate, 1.5 pF
+UNIT_PITCH = 29.18
 
 
 def grid(value):

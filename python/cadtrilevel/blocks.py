@@ -17,6 +17,7 @@ BOLTZMANN = 1.380649e-23
 SEEDS = (1, 2)
 JOBS = 1                # one worker beside the main thread, so two decks at most
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+REFERENCE_UNIT_UM = 15.81   # square 0.5 pF plate of benches/blocks/kit.sp
 OTA_NET = "xota_"
 
 # The clock generator deck starts CLK at 0.2 us with 2 ns edges and a 1.951 us high time, and
@@ -343,7 +344,7 @@ def kit_figures(decks):
     area = figure(found, "area_ff_um2", "kit") * 1e-15
     delta = figure(found, "delta_um", "kit")
     unit = figure(found, "unit_f", "kit")
-    if abs(mim_capacitance(15.81, 15.81, area, delta) / unit - 1) > 1e-3:
+    if abs(mim_capacitance(REFERENCE_UNIT_UM, REFERENCE_UNIT_UM, area, delta) / unit - 1) > 1e-3:
         raise BlocksError(f"kit: the unit reads {unit:.4e} F, the area and offset give another value")
     return {"area": area, "delta": delta, "mismatch": figure(found, "mismatch_um", "kit"),
             "factor": figure(found, "mismatch_factor", "kit")}
@@ -373,8 +374,10 @@ def capacitors(netlist, kit):
     units = {(width, length) for _, _, width, length in integ1 if width > 15}
     if len(units) != 1:
         raise BlocksError(f"integ1: the sampling arrays have more than one unit size {sorted(units)}")
-    width, length = units.pop()
-    sigma = kit["factor"] * kit["mismatch"] / math.sqrt((width + delta) * (length + delta))
+
+    # The model scales mim_sigma by the square root of each capacitor over 0.5 pF, so it is the sigma
+    # of a 0.5 pF plate whatever unit integ1 is drawn with.
+    sigma = kit["factor"] * kit["mismatch"] / (REFERENCE_UNIT_UM + delta)
     return values, sigma
 
 

@@ -5,7 +5,7 @@ import numpy as np
 from scipy import optimize, signal
 
 OUT_OF_BAND_GAIN = 1.5
-K1 = 0.5  # Cs1/Ci1 = 2 pF / 4 pF
+K1 = 0.5  # Cs1/Ci1 = 6 pF / 12 pF
 K2 = 0.5  # Cs2/Ci2 = 0.25 pF / 0.5 pF
 THRESHOLD = 0.5
 UNIT_FF = 100.0

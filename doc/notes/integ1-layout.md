@@ -2,11 +2,11 @@
 
 integ1 is drawn as one leaf cell by scripts/integ1_layout.py, a klayout.db script that places the device shapes and draws straight wires. `make layout` writes build/gds/integ1.gds, and signoff/integ1.toml checks it against spice/integ1.spice and its subcircuits. The script holds its own copy of the netlist, so a slip in the drawing shows up in LVS.
 
-The cell is 638.4 um by 110.3 um, 70,403 um² (integ1.area_um2, extracted, `signoff run signoff/integ1.toml`).
+The cell is 846.8 um by 156.6 um, 132,615 um² (integ1.area_um2, extracted, `signoff run signoff/integ1.toml`). It was 638.4 um by 110.3 um with 0.5 pF units, before the capacitors were raised for the SNDR margin (note SNDR margin).
 
 ## Floorplan
 
-A single horizontal routing channel, 31.9 um high, runs the full width of the cell. Every net is one met2 track in this channel except vss, which has two more tracks as shields, and every device terminal drops a straight stub onto its track. The transistors take the left 316 um and the MIM array the right 320 um.
+A single horizontal routing channel, 31.9 um high, runs the full width of the cell. Every net is one met2 track in this channel except vss, which has two more tracks as shields, and every device terminal drops a straight stub onto its track. The transistors take the left 316 um and the MIM array the right 524 um.
 
 | region | contents, left to right |
 |---|---|
@@ -24,7 +24,7 @@ Every MOS has a tap strip along its channel side, and devices wider than 12 um h
 
 ## Unit capacitor
 
-The unit is a 15.81 um square cap_mim_m3_1, 0.51 pF with the kit's area and perimeter terms. Cs1 and Cd1 are four units per side and Ci1 is eight, so k1 = 0.5 and Cd1 = Cs1 hold exactly. The unit pitch is 17.6 um, which leaves 1.51 um between bottom plates. Each top plate is covered by a met4 plate with a via3 every 2 um.
+The unit is a 27.39 um square cap_mim_m3_1, 1.52 pF at tt with the kit's area and perimeter terms. Cs1 and Cd1 are four units per side and Ci1 is eight, so k1 = 0.5 and Cd1 = Cs1 hold exactly. The unit pitch is 29.18 um, which leaves 1.51 um between bottom plates. Each top plate is covered by a met4 plate with a via3 every 2 um.
 
 ## Matching
 
@@ -37,46 +37,39 @@ The unit is a 15.81 um square cap_mim_m3_1, 0.51 pF with the kit's area and peri
 
 ## Extracted parasitics
 
-`signoff run signoff/integ1.toml` gives integ1.wiring_fF = 3492 fF (extracted), the sum of all wiring capacitance in the cell. The split by net below comes from the netlist that the same run extracts (build/signoff/integ1/netlists/integ1.spice). The p side is vgn, outp and tpp, the n side vgp, outn and tpn.
+`signoff run signoff/integ1.toml` gives integ1.wiring_fF = 5309 fF (extracted), the sum of all wiring capacitance in the cell. The split by net below comes from the netlist that the same run extracts (build/signoff/integ1/netlists/integ1.spice). The p side is vgn, outp and tpp, the n side vgp, outn and tpn.
 
 | extracted wiring capacitance (fF) | p side | n side |
 |---|---|---|
-| virtual ground to output, beside Ci1 | 170.3 | 170.1 |
-| top plate to Cs1 bottom plate | 85.2 | 85.1 |
-| top plate to Cd1 bottom plate | 85.2 | 85.1 |
-| virtual ground to its own top plate | 30.4 | 29.8 |
-| virtual ground to vss | 38.3 | 35.2 |
-| virtual ground, total | 350.2 | 344.0 |
+| virtual ground to output, beside Ci1 | 507.1 | 507.0 |
+| top plate to Cs1 bottom plate | 253.7 | 253.6 |
+| top plate to Cd1 bottom plate | 253.6 | 253.6 |
+| virtual ground to its own top plate | 47.7 | 47.1 |
+| virtual ground to vss | 50.2 | 47.1 |
+| virtual ground, total | 724.8 | 718.7 |
 | output to cmc | 26.0 | 25.5 |
-| output to the Cd1 and Cs1 bottom plates of its own side | 6.4 | 6.2 |
+| output to the Cd1 and Cs1 bottom plates of its own side | 10.0 | 9.8 |
 | output to the Cd1 and Cs1 bottom plates of the other side | 1.4 | 1.2 |
-| output to vss | 125.1 | 122.9 |
-| output, total | 369.5 | 366.7 |
-| top plate to vss | 42.1 | 37.8 |
-| top plate, total | 248.4 | 243.6 |
+| output to vss | 204.7 | 202.5 |
+| output, total | 798.3 | 795.5 |
+| top plate to vss | 59.8 | 53.6 |
+| top plate, total | 620.6 | 613.8 |
 
-The plate-to-plate figures are 21.3 fF per unit in every group, so they scale with the unit count and leave k1 at 0.5. The wiring between the virtual grounds and all clock lines together is 0.39 fF (vgn) and 0.28 fF (vgp), nearly all of it to rst and ph2e, the gates of the four switches on the virtual grounds. Each virtual ground has at most 0.52 fF to any DAC or sampling plate and 0.41 fF to the top plate of the other side, and the mirrored pairs agree within 0.2 fF. The two virtual grounds differ by 6.2 fF in total. The largest part is to tail (49.6 against 43.3 fF), where the vgn gate rail of the input pair is the outer one. Moving the far tap strip of the pair 0.8 um further out changed this by less than 0.5 fF.
+The plate-to-plate figures are 63.4 fF per unit in every group, so they scale with the unit count and leave k1 at 0.5. The wiring between the virtual grounds and all clock lines together is 0.39 fF (vgn) and 0.28 fF (vgp), nearly all of it to rst and ph2e, the gates of the four switches on the virtual grounds. Each virtual ground has at most 0.63 fF to any DAC or sampling plate and 0.41 fF to the top plate of the other side, and the mirrored pairs agree within 0.1 fF. The two virtual grounds differ by 6.1 fF in total. The largest part is to tail (49.6 against 43.3 fF), where the vgn gate rail of the input pair is the outer one. Moving the far tap strip of the pair 0.8 um further out changed this by less than 0.5 fF.
 
-The CMFB node cmc sees the two outputs within 1.7% (26.0 and 25.5 fF). Its wiring to each DAC and sampling plate is 0.28 to 0.31 fF, and it has none to the top plates. Its 2.1 fF to the clocks comes from the gates of its own switches, mostly rst and rstb. The outputs see each other through 18.9 fF. Their wiring to the plates of their own side did not move with the track order, so it lies in the array, where the Ci1 units sit next to Cs1 and Cd1 units.
+The CMFB node cmc sees the two outputs within 1.7% (26.0 and 25.5 fF). Its wiring to each DAC and sampling plate is 0.28 to 0.31 fF, and it has none to the top plates. Its 2.1 fF to the clocks comes from the gates of its own switches, mostly rst and rstb. The outputs see each other through 27.4 fF. Their wiring to the plates of their own side did not move with the track order, so it lies in the array, where the Ci1 units sit next to Cs1 and Cd1 units.
 
-The top plates differ by 4.9 fF, mostly to vss. Under the array tpp has the lower output shield two tracks away, while nothing runs beyond tpn there.
+The top plates differ by 6.8 fF, mostly to vss. Under the array tpp has the lower output shield two tracks away, while nothing runs beyond tpn there.
 ## Results
 
-The ota1 row of `signoff run signoff/integ1.toml` simulates the ota1 bench on the extracted netlist at each corner. The schematic figures are from the same bench on the schematic (`signoff sim signoff/integ1.toml ota1 --corner C --schematic`), both with the CMFB replica.
+The ota1 row of `signoff run signoff/integ1.toml` simulates the ota1 bench on the extracted netlist at each corner. The schematic figures are from the same bench on the schematic (`signoff sim signoff/integ1.toml ota1 --corner C --schematic`), both with the CMFB replica and the 6 pF capacitors.
 
-| corner | gain_db, extracted | gain_db, schematic | pm_deg, extracted | cpu_s, extracted |
-|---|---|---|---|---|
-| tt | 74.06 | 74.89 | 86.1 | 1.34 |
-| ss_cold | 73.40 | 74.41 | 90.7 | 1.30 |
-| ff_hot | 71.34 | 71.69 | 84.7 | 1.40 |
+| corner | gain_db, extracted | gain_db, schematic | pm_deg, extracted | ugf_mhz, extracted | cpu_s, extracted |
+|---|---|---|---|---|---|
+| tt | 74.06 | 74.06 | 90.0 | 1.10 | 1.04 |
+| ss_cold | 73.40 | 73.40 | 96.9 | 1.09 | 1.45 |
+| ff_hot | 71.34 | 71.39 | 88.6 | 1.11 | 1.15 |
 
-`signoff sim signoff/cadtrilevel.toml ota1 --corner ff_hot` gives the same gain and phase margin on the extracted netlist, with a common-mode phase margin of 86.8 degrees. The extracted gain is 0.4 to 1.0 dB lower. Before the replica was added, the schematic with every device split into the fingers that are drawn gave the same 74.17 dB and 28.74 uA at tt as the extracted netlist (a one-off schematic run), so the difference comes from the narrower fingers and not from the wiring.
-
-The wake bench with the extracted integ1 and every other block as a schematic (`signoff sim signoff/cadtrilevel.toml wake --corner tt --at enable_phase=0.48,0.52 --out build/wake.tt`) meets both rows:
-
-| enable_phase | wake.ready_us | wake.settle_margin_us |
-|---|---|---|
-| 0.48 | 13.75 | 7.83 |
-| 0.52 | 17.50 | 11.74 |
+The schematic is written as the drawn fingers, so the gains agree within 0.05 dB. The extracted wiring lowers the unity-gain frequency by about 10% against the schematic (1.22, 1.19 and 1.24 MHz).
 
 DRC is clean in the kit's KLayout deck and in Magic's full rules, and netgen matches Magic's extraction with the schematic, in the same run.

@@ -50,7 +50,7 @@ The summing node of each side of each array, reset to VCM in phase 2, moves in p
 
 with the threshold plate at t = −vref/2 (REFN) on the p side and +vref/2 (REFP) on the n side. The first array takes the p inputs on its p side and decides y > 1/2; the second takes them swapped and decides y < −1/2. A comparator decides high when sp − sn exceeds its trip point, which is its offset (comp1_offset_v for DP, comp2_offset_v for DN) plus comp_hysteresis_v after a stored high. The DAC takes v = +1 when DP is high and DN low, −1 for the reverse, and 0 otherwise, so DP acts only while DN is low and DN only while DP is low.
 
-Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 count 4 units, Ci1 8 and Cs2 half a unit. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise, and ktc1_v2 is held at or above the kT/C of the sampled capacitors in each phase:
+Every capacitor except the parasitic ones (Cp1, Cp2, cps) gets a relative error of mim_sigma / sqrt(C / 0.5 pF) times a unit normal draw on top of its drawn value, so Cs1 and Cd1 of 6 pF count as 12 such plates, Ci1 as 24 and Cs2 as half of one. The noise is two seeded white sequences referred to u, one of variance ktc1_v2 + ota1_noise_v2 and one of variance 128 · ota1_flicker_v2, which puts exactly ota1_flicker_v2 into the band. Every noise figure of the parameter file is an estimate from .noise, and ktc1_v2 is held at or above the kT/C of the sampled capacitors in each phase:
 
     floor     = Σ over both sides of kT (Cs1 + Cd1) / Cs1²
     ktc1_v2   = max(phase 1 .noise, floor) + max(phase 2 switch .noise, floor)
@@ -92,7 +92,7 @@ python/cadtrilevel/spectrum.py measures the SNDR of a record with one tone on an
 
 The straight line is exact for a noise density that is linear over the seven bins. Averaged over 100 records (seeds 1 to 100) of white noise through (1 − z^−1)² with a tone on bin 256, the noise reads 0.02 dB above the records' own bins 2 to 256, where nothing put back reads 0.17 dB low. A 2048-point record with the tone on bin 5 and the band edge at bin 8 puts back three of its seven bins. Over 2000 records white noise reads 0.03 dB high there (2.4 dB low with nothing put back), but (1 − z^−1)² noise, which curves up steeply over bins 2 to 8, reads 1.2 dB high, against 1.3 dB low with nothing put back. Records of that length should therefore be compared with each other rather than with a longer record.
 
-The model bench (benches/model_bench.py) runs a −3 dBFS tone on bin 256 (exactly 1 kHz) after 512 settling clocks, for seeds 1 to 16 (mismatch and noise draws) at each of three offsets of the first integrator: the file's integ1_offset_v and ±6 mV, the limit of the offset row, which covers every part that passes it. The noise-free SNDR moves by several dB with a DC level at the input, so a single run is a best case. sndr_db, which the locked row reads, is the worst of the 48 runs, and the bench also prints sndr_median_db, sndr_worst_seed, sndr_worst_offset_mv and the count of runs (sndr_runs), and keeps the codes of the worst run as codes_sndr.txt. spur_db and the x1 and x2 peaks are the largest of the 48 runs. sndr_ideal_db is one +ideal run at 1 kHz, and sndr_330_db one run on bin 85 (332.03 Hz) at seed 1 and the file's offset. At most two model runs go at once.
+The model bench (benches/model_bench.py) runs a −3 dBFS tone on bin 256 (exactly 1 kHz) after 512 settling clocks, for seeds 1 to 64 (mismatch and noise draws) at each of three offsets of the first integrator: the file's integ1_offset_v and ±6 mV, the limit of the offset row, which covers every part that passes it. The noise-free SNDR moves by several dB with a DC level at the input, so a single run is a best case. sndr_db, which the locked row reads, is the worst of the 192 runs, and the bench also prints sndr_median_db, sndr_worst_seed, sndr_worst_offset_mv and the count of runs (sndr_runs), and keeps the codes of the worst run as codes_sndr.txt. spur_db and the x1 and x2 peaks are the largest of the 192 runs. The bench stops with an error if it ran fewer than 192, because the worst of 16 seeds at each offset read up to 1 dB above the worst of a longer sweep. sndr_ideal_db is one +ideal run at 1 kHz, and sndr_330_db one run on bin 85 (332.03 Hz) at seed 1 and the file's offset. At most two model runs go at once.
 
 ## Results
 

@@ -15,21 +15,32 @@ We check the path on a stand-in integ1 with 1 kOhm resistors as switches and an 
 
 ## Figures
 
-The figures come from the model bench of the clean-clone CI run of commit 45ceafc, with the extracted integ1 and the schematics of the other blocks.
+The figures come from the model bench of @CIRUN@, with the extracted integ1 (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF per side) and the schematics of the other blocks.
 
 | per clock (1e-9 V²) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| phase 1 .noise, whole | 3.70 | 6.39 | 8.65 |
-| phase 2 .noise, switches | 1.44 | 2.30 | 3.34 |
-| floor of each phase | 5.60 | 8.13 | 11.04 |
-| phase 1 .noise over its floor | 0.662 | 0.785 | 0.784 |
-| phase 2 .noise over its floor | 0.257 | 0.283 | 0.303 |
+| phase 1 .noise, whole | 1.26 | 2.17 | 2.93 |
+| phase 2 .noise, switches | 0.34 | 0.42 | 0.59 |
+| floor of each phase | 1.89 | 2.73 | 3.69 |
+| phase 1 .noise over its floor | 0.664 | 0.795 | 0.796 |
+| phase 2 .noise over its floor | 0.180 | 0.155 | 0.160 |
 
-The floor wins in both phases at every corner. At tt the kT/C part rises from 0.68 to 1.27e-10 V² in band, and with the OTA's thermal noise at 0.78 and its flicker noise from 5.86 Hz at 0.57 the sum is 2.62e-10 V², above the budget's thermal total of 2.4e-10 V² at 85 C. The flicker noise is integrated from the lower edge of bin 2 (1.5 bins of 3.906 Hz), the lowest frequency that the SNDR counts, which for a 1/f density is 12% more than from the earlier lower limit of 10 Hz.
+The floor wins in both phases at every corner. In band, referred to the input:
 
-With this noise the model's worst SNDR at −3 dBFS and 1 kHz over 16 seeds at each of three offsets of the first integrator (the file's and ±6 mV) is 85.72, 84.82 and 84.21 dB at ss_cold, tt and ff_hot, with medians of 86.60, 86.01 and 85.57 dB. This meets the specification's 84 dB by 0.21 dB at ff_hot and misses the stretch of 88 dB.
+| in-band noise (1e-10 V²) | budget | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| kT/C of Cs1 and Cd1, at the floor | 1.5 | 0.30 | 0.43 | 0.58 |
+| ota1 thermal | 0.5 | 0.22 | 0.34 | 0.46 |
+| ota1 flicker, from 5.86 Hz | 0.4 | 0.58 | 0.57 | 0.59 |
+| sum | 2.4 | 1.09 | 1.34 | 1.63 |
+
+The flicker noise is integrated from the lower edge of bin 2 (1.5 bins of 3.906 Hz), the lowest frequency that the SNDR counts. It is the one part over its budget, and it did not move with the capacitors, because it is the OTA's own input-referred noise. Half of it comes from the CMFB control devices.
+
+With this noise the model's worst SNDR at −3 dBFS and 1 kHz over 64 seeds at each of three offsets of the first integrator (the file's and ±6 mV) is 86.27, 85.42 and 84.28 dB at ss_cold, tt and ff_hot, with medians of 87.65, 87.16 and 86.69 dB. This meets the specification's 84 dB and misses the project's 86 dB at tt and ff_hot (note SNDR margin).
 
 ## Earlier figures
+
+With Cs1 = Cd1 = 2 pF and Ci1 = 4 pF per side, the CI run of commit 45ceafc read per clock a floor of 5.60, 8.13 and 11.04e-9 V² at ss_cold, tt and ff_hot, and in band, at the floor, 1.27e-10 V² of kT/C at tt, 0.78 of ota1 thermal and 0.57 of flicker. Over 16 seeds at each offset the worst SNDR was 85.72, 84.82 and 84.21 dB, and the model bench with 64 seeds on the integ1 of commit ba5a39e gave 85.01, 84.82 and 84.21 dB (note SNDR margin).
 
 Before the floor, with the flicker integrated from 10 Hz and one model run at seed 1 and the systematic offset, the CI run of commit b184451 gave the in-band figures below (1e-10 V²) and 86.4, 87.5 and 85.9 dB at tt, ss_cold and ff_hot. These were best cases.
 
@@ -40,4 +51,4 @@ Before the floor, with the flicker integrated from 10 Hz and one model run at se
 | ota1 flicker, 10 Hz to 1 kHz | 0.55 | 0.54 | 0.56 |
 | sum | 1.47 | 2.00 | 2.51 |
 
-The first remedies are a wider input pair for the flicker part and a larger Cs1 and Cd1 for the thermal part, both of which cost area and settling.
+The larger Cs1, Cd1 and Ci1 have since taken both thermal parts under their budgets. The flicker part comes mostly from the CMFB control devices and the folding sinks, and a wider input pair would not lower it.
