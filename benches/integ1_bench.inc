@@ -25,7 +25,7 @@ vrun run 0 {vddd}
 xclk clk run ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cclk vddd 0 clkgen
 vrst rst_src 0 pwl(0 {vddd} {0.5u+2*period} {vddd} {0.5u+2*period+2n} 0)
 rrst rst_src rst 100
-xrst rst rsta rstb vddd 0 rstdrv
+xrst rst ph1 rsta rstb vddd 0 rstdrv
 
 * DAC DRIVER AND FIRST INTEGRATOR
 xdac dp dn ph1 ph2 sp spb sn snb sz szb vddd 0 dacdrv

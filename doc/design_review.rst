@@ -356,3 +356,29 @@ yet, the case stands in ``signoff/pending`` under its own key.
        at 0° with short steps through every decision agrees with the model within 0.27 dB, 2.25 dB
        closer than with the ordinary steps (datasheet, Not met; notes Lost clock period and
        Decisions in the tt spectrum record).
+   * - 36
+     - Worst of 48 runs. Review runs of the model on the CI parameters of ba5a39e with 32 other
+       seeds at nine offsets read a worst of 84.89, 85.22 and 84.17 dB at tt, ss_cold and ff_hot,
+       against 84.82, 85.72 and 84.21 dB from the bench's 48 runs, so the row was judged on a thin
+       sample of the tail.
+     - hides faults
+     - ``model.sndr_db`` is the worst of 64 seeds at each of the three offsets, 192 runs a corner,
+       and the bench stops with an error below 192. The project row ``sndr_margin`` (86 dB) reads
+       the same figure.
+     - ``model`` prints sndr_runs; a test of the sweep's job list fails below 192 and checks every
+       seed at every offset.
+   * - 37
+     - Common-mode step at the reset release. With the routed sequencer the output common modes
+       jumped at the release by up to 8 mV at the CI corners and x2 by −14 mV at ff_hot_lowv,
+       where the integrators settled only 3.9 us before READY. RST reached the reset switches a
+       few ns before ph2 fell, by a margin set by the sequencer's gate delays, and the ota1 CMFB
+       replica held cmcref 4.5 to 7.7 mV above the clocked balance point.
+     - hides faults
+     - rstdrv releases the reset 3.5 to 5.9 ns after ph1 rises, whatever the sequencer's delay. The
+       ota1 replica tail is 22.87 um in place of 23.2 um, trimmed on the integ1 with 1.5 pF units.
+       Single wake runs moved their steps by several mV with the time step, so the steps are
+       judged with a breakpoint every 0.1 ns through every CLK edge.
+     - ``scripts/wake_step.py --short-steps`` at tt, ss_cold, ff_hot and the three crossings: x1
+       steps by at most 4.1 mV and x2 by at most 4.9 mV; the wake rows in CI and ``make
+       crossings`` at every corner and crossing (note Wake: the common-mode step at the reset
+       release).

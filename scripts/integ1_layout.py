@@ -211,7 +211,7 @@ SINKS = ("n", 7.75, 20, ["foldp", "vss", "foldn", "vss", "foldp"], ["vbn"] * 4, 
 
 # CMFB replica of ota1, one finger of each half-circuit device
 REPLICA_P = [single("p", 20, 10, "rsrc", "vbp", "vdda", False), single("p", 10, 1, "cmcref", "vbpc", "rsrc", True),
-             single("p", 23.2, 10, "rfold", "vbp", "vdda", False)]
+             single("p", 22.87, 10, "rfold", "vbp", "vdda", False)]
 REPLICA_N = [single("n", 5, 1, "cmcref", "vbnc", "rfold", False), single("n", 1.6, 10, "rfold", "cmcref", "vss", False),
              single("n", 7.75, 20, "rfold", "vbn", "vss", False)]
 

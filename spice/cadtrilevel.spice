@@ -2,7 +2,7 @@
 
 * SEQUENCER AND CLOCKS
 xseq clk enable run rst ready vddd vss seq
-xrst rst rsta rstb vddd vss rstdrv
+xrst rst ph1 rsta rstb vddd vss rstdrv
 xclk clk run ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cclk vddd vss clkgen
 
 * BIAS

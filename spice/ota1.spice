@@ -52,12 +52,14 @@ xcrn crtopn crbotn sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
 * common mode 15 to 21 mV above vcm. Each replica device copies one drawn finger, so the 1.6 um control and
 * 7.75 um sink fingers see the same narrow-width shift. A quarter-width copy trimmed at tt was still 16 to
 * 28 mV apart between ss_cold and ff_hot.
-* The tail is 23.2 um rather than 23 um. This sets cmcref 4 to 8 mV above the DC balance point to take up
-* the charge of the refresh switches, so the clocked outputs sit within 6 mV of vcm, where rst holds them.
+* The tail is 22.87 um rather than 23 um, which sets cmcref a few mV above the DC balance point to take up the
+* charge of the release and refresh switches: x1 then steps by at most 4.1 mV from vcm, where rst holds it, at
+* the reset release at every corner and crossing (wake bench with short steps). 23.2 um, trimmed with the
+* 0.5 pF units, left 9.4 mV at ss_cold with the 1.5 pF units (note Wake: the common-mode step at the reset release).
 xrsrc rsrc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrpc cmcref vbpc rsrc vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrnc cmcref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrtail rfold vbp vdda vdda sky130_fd_pr__pfet_01v8 w=23.2 l=10 ad=6.728 as=6.728 pd=46.98 ps=46.98
+xrtail rfold vbp vdda vdda sky130_fd_pr__pfet_01v8 w=22.87 l=10 ad=6.632 as=6.632 pd=46.32 ps=46.32
 xrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=20 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
 xrctl rfold cmcref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 

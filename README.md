@@ -25,7 +25,7 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | cell | file | contents |
 |---|---|---|
 | cadtrilevel | spice/cadtrilevel.spice | top level, wiring only |
-| integ1 | spice/integ1.spice, scripts/integ1_layout.py | ota1, Cs1 = Cd1 = 2 pF, Ci1 = 4 pF per side as 0.5 pF MIM units, bottom-plate sampling, tri-level DAC switches, reset; drawn as one leaf cell |
+| integ1 | spice/integ1.spice, scripts/integ1_layout.py | ota1, Cs1 = Cd1 = 6 pF, Ci1 = 12 pF per side as 1.5 pF MIM units, bottom-plate sampling, tri-level DAC switches, reset; drawn as one leaf cell |
 | integ2 | spice/integ2.spice | ota2, Cs2 = 0.25 pF, Ci2 = 0.5 pF per side, reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, PMOS lvt input pair near 0.45 V, switched-capacitor CMFB preset and refreshed from a replica of the half-circuit |
 | bias | spice/bias.spice | IBIAS diode behind a series switch, bias voltages, power-down clamps |
@@ -33,7 +33,7 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | comp | spice/comp.spice | StrongARM comparator with a charge-held code latch, cleared in reset |
 | dacdrv | spice/dacdrv.spice | REFP, REFN or VCM select for the Cd1 bottom plates, DP and DN interlocked |
 | clkgen | spice/clkgen.spice | non-overlapping phases, early phases, comparator clock |
-| rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates |
+| rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates, released a few ns into phase 1 |
 | tgate, tgate_small, nswitch, pswitch | spice/*.spice | switches (lvt transmission gates on every mid-rail node) |
 | seq | rtl/seq.sv, flow/ | wake-up sequencer, placed and routed by the stock OpenROAD flow on sky130hd; the top-level benches simulate the routed netlist as the kit's transistors |
 | model | rtl/model/cadtrilevel_model.sv | real-number model of the loop for Verilator and Icarus, with its parameters from block runs at each corner |
@@ -95,7 +95,7 @@ The plot (`make demo`, drawn from a sine run of the first cut) shows the first 3
 
 ## Layout
 
-The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klayout.db), 638 by 110 um. The OTA input pair is 48 fingers in common centroid, the folding sources and sinks are interdigitated, and Cs1, Cd1 and Ci1 are 32 MIM units of 0.5 pF in a common-centroid array ringed by 40 dummy units. The CMFB node of ota1 runs between the two outputs with a ground shield outside each, so it couples equally to both and not to the DAC plates. `make layout` writes build/gds/integ1.gds, which is never committed. signoff/integ1.toml judges it (DRC in KLayout and Magic, LVS, extraction, and the ota1 gain on the extracted netlist), and every bench of signoff/cadtrilevel.toml that holds integ1 simulates the extracted netlist. The planted layout fault swaps half the fingers of each input device to the other virtual ground and is caught by LVS. Details are in doc/notes/integ1-layout.md.
+The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klayout.db), 847 by 157 um. The OTA input pair is 48 fingers in common centroid, the folding sources and sinks are interdigitated, and Cs1, Cd1 and Ci1 are 32 MIM units of 1.5 pF in a common-centroid array ringed by 40 dummy units. The CMFB node of ota1 runs between the two outputs with a ground shield outside each, so it couples equally to both and not to the DAC plates. `make layout` writes build/gds/integ1.gds, which is never committed. signoff/integ1.toml judges it (DRC in KLayout and Magic, LVS, extraction, and the ota1 gain on the extracted netlist), and every bench of signoff/cadtrilevel.toml that holds integ1 simulates the extracted netlist. The planted layout fault swaps half the fingers of each input device to the other virtual ground and is caught by LVS. Details are in doc/notes/integ1-layout.md.
 
 ![integ1 layout](doc/integ1_layout.png)
 
