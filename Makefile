@@ -10,7 +10,7 @@ SINE_RUN := build/signoff/cadtrilevel.sim.sine/spec/sine/tt
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean model plots spectrum
+.PHONY: all venv seq seq-sim test demo signoff ntf loop crossings mismatch comp-offset layout clean model plots spectrum spectrum-records spectrum-compare
 
 all: seq seq-sim test
 
@@ -111,10 +111,14 @@ plots: venv model
 
 # TRANSISTOR SPECTRUM
 # Four records of 2048 clocks at each corner, one for each tone phase, all started at once: about
-# 90 CPU minutes each, outside CI.
+# 90 CPU minutes each, outside CI. The model bench is run only for its parameter file, and it exits
+# with 1 when a row such as sndr_margin misses, so only a missing file or another exit stops here.
 SPECTRUM_CORNERS := tt ss_cold
 SPECTRUM_PHASES := 0 90 180 270
-spectrum: venv seq-routed layout model
+spectrum: spectrum-records
+	$(MAKE) spectrum-compare
+
+spectrum-records: venv seq-routed layout model
 	@mkdir -p build/spectrum
 	@for corner in $(SPECTRUM_CORNERS); do for phase in $(SPECTRUM_PHASES); do \
 	  echo "spectrum: 2048-clock transistor record at $$corner, tone phase $$phase, started"; \
@@ -122,9 +126,14 @@ spectrum: venv seq-routed layout model
 	      --out build/spectrum/$${corner}_$$phase > build/spectrum/$${corner}_$$phase.log 2>&1; \
 	    echo "spectrum: record at $$corner, tone phase $$phase, finished with exit $$?" ) & \
 	done; done; wait
+
+# The comparison alone, on the records already in build/spectrum.
+spectrum-compare: venv model
 	@for corner in $(SPECTRUM_CORNERS); do \
 	  echo "spectrum: model bench at $$corner for its parameters"; \
-	  signoff sim signoff/cadtrilevel.toml model --corner $$corner --out build/spectrum/model_$$corner || exit 1; \
+	  signoff sim signoff/cadtrilevel.toml model --corner $$corner --out build/spectrum/model_$$corner; \
+	  status=$$?; echo "spectrum: model bench at $$corner exited with $$status"; \
+	  [ $$status -le 1 ] && [ -s build/spectrum/model_$$corner/spec/model/$$corner/params.txt ] || exit 1; \
 	  $(PYTHON) -m cadtrilevel.transistor_spectrum $$corner \
 	    build/spectrum/model_$$corner/spec/model/$$corner/params.txt doc/spectrum_$$corner.png \
 	    $(foreach phase,$(SPECTRUM_PHASES),$(phase)=build/spectrum/$${corner}_$(phase)/spec/spectrum/$${corner}_phase_$(phase).0) \

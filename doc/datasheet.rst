@@ -385,6 +385,11 @@ Not met
   45ceafc). With kT/C at its floor, the .noise estimates put ota1's thermal noise 1.6 times over
   its budget share at tt and its flicker noise 40% over (note First-integrator noise against its
   budget), and the worst SNDR is only 0.21 dB over the limit at ff_hot.
+- ota1's DC gain over VCM ± 0.25 V per side is 63.75 dB at the crossing of ff, 85 °C and 1.62 V
+  against 66 dB (``make crossings`` on commit 6a2e465, extracted). Its gain at VCM there is 70.98 dB,
+  and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record).
+- No decimator and no offset trim are built yet. DP and DN carry the tri-level bitstream, and the
+  offset row judges the untrimmed part.
 - The stretch offset of 3 mV is missed (3.25 mV, extracted, CI run of 45ceafc).
 - Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of 45ceafc), from the third harmonic that the chosen
   NTF leaves in band.

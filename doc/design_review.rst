@@ -370,7 +370,7 @@ yet, the case stands in ``signoff/pending`` under its own key.
    * - 37
      - Common-mode step at the reset release. With the routed sequencer the output common modes
        jumped at the release by up to 8 mV at the CI corners and x2 by −14 mV at ff_hot_lowv,
-       where the integrators settled only 3.9 us before READY. RST reached the reset switches a
+       where the integrators settled 3.9 us after READY. RST reached the reset switches a
        few ns before ph2 fell, by a margin set by the sequencer's gate delays, and the ota1 CMFB
        replica held cmcref 4.5 to 7.7 mV above the clocked balance point.
      - hides faults
@@ -380,5 +380,5 @@ yet, the case stands in ``signoff/pending`` under its own key.
        judged with a breakpoint every 0.1 ns through every CLK edge.
      - ``scripts/wake_step.py --short-steps`` at tt, ss_cold, ff_hot and the three crossings: x1
        steps by at most 4.1 mV and x2 by at most 4.9 mV; the wake rows in CI and ``make
-       crossings`` at every corner and crossing (note Wake: the common-mode step at the reset
-       release).
+       crossings`` at every corner and crossing, 7.83 to 11.74 us before READY at the three
+       crossings on commit 6a2e465 (note Wake: the common-mode step at the reset release).

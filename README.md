@@ -107,8 +107,10 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum records 27 to 48 codes a record differ from the sign of the comparator input at the clock edge, for inputs of up to 9.9 mV at tt and 6.0 mV at ss_cold (`make spectrum` on commit ee41ae3, integ1 extracted).
 - Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, `make spectrum` on commit ee41ae3) agree with the model at the same tone phases, noise off and no mismatch: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at ss_cold, both inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13 to 89.76 dB). The tt record at 0° with short steps through every comparator decision reads 92.45 dB against 92.72 dB for the model and 90.20 dB with the ordinary steps, so on that record the difference is numerical; the record at 270°, which holds most of the tt gap (84.65 dB), was not rerun that way (note Decisions in the tt spectrum record).
 - With kT/C held at its floor, the in-band noise of the first integrator exceeds the budget's thermal total at tt and ff_hot, and the model's worst SNDR is only 0.21 dB over the limit at ff_hot (CI run of 45ceafc; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
-- Outside CI, on commit 4ff028c: `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS; `make crossings` met every row it judged at the three crossings that are not corners, with the dc bench within 0.0182% FS and READY 7.8 to 11.7 us after settling (schematic, integ1 extracted; DC error over mismatch and Crossings records). At the crossing with the largest DC error (ss_cold with passives low), the dc command bench (working tree after commit f99ccb8, the circuits of b184451) gives a model agreement of 0.0040 and -0.0081% FS at -0.5 and +0.5 FS (Crossings record).
+- Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
+- `make crossings` on commit 6a2e465 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0363% FS and a model agreement within 0.0323% FS, and the wake settled 7.83 to 11.74 us before READY there. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.7 to 73.1 dB at 332 Hz (CI run of 45ceafc).
+- The sinc3 decimator and the offset trim, which the specification leaves to later work, are not built. Both stand in signoff/pending (dec, trim), and the offset row judges the untrimmed part.
 
 ## Use
 

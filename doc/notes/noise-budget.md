@@ -11,7 +11,7 @@ The sampled charge noise is taken as the larger of its `.noise` figure and kT/C 
 
 Phase 1's figure is the whole phase-1 total, and phase 2's is its part outside the OTA. The floor is needed because the kit's MOS noise model under-reads a switch in triode: a transmission gate on 2 pF gives about 0.84 kT/C in `.noise`, where two ideal 1 kOhm resistors give 0.999, while the charge left on a capacitor carries at least kT/C whatever the switch. With Cd1 = Cs1 the two floors together are 8kT/(Cs1·OSR) in band, the budget's own estimate. The block runs print both sides of each comparison (phaseN_noise_v2, phaseN_floor_v2, phaseN_noise_over_floor), and still stop if phase 1 leaves 0.3 to 3 times its floor, because the floor would hide switches that make no noise.
 
-We check the path on a stand-in integ1 with 1 kOhm resistors as switches and an ideal amplifier (test cases of the block characterisation). The same noise deck and code read 0.986 to 0.996 of the floor in both phases there, also with an unequal Cd1.
+The path is checked on a stand-in integ1 with 1 kOhm resistors as switches and an ideal amplifier (test cases of the block characterisation). The same noise deck and code read 0.986 to 0.996 of the floor in both phases there, also with an unequal Cd1.
 
 ## Figures
 

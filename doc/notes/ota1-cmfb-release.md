@@ -25,3 +25,5 @@ The ota1 bench on the extracted integ1 (`signoff sim signoff/cadtrilevel.toml ot
 The gain at ff_hot fell from 71.85 dB because the outputs now sit at vcm in the bench rather than 21 mV above it.
 
 The DC bench with the replica in place gives mean_fs = 0.5 and error_pct_fs = 0 at dc_fs = 0.5, with x1 peaking at 1.070 V (`signoff sim signoff/cadtrilevel.toml dc --corner tt --at dc_fs=0.5`, extracted integ1, 389 cpu_s).
+
+With the 1.5 pF units of the SNDR margin work the refresh lifts the clocked common mode less, and the 23.2 um tail left x1 stepping by up to 10.1 mV at the reset release. The tail is now 22.87 um, which brings every step within 5 mV at every corner and crossing (note Wake: the common-mode step at the reset release).

@@ -28,7 +28,7 @@ The medians rose by 1.1 to 1.2 dB, but the worst run at ff_hot moved by only 0.0
 
 ## What sets the tail
 
-We edited the ff_hot parameter file of the run above and ran the same 192 runs on it (`python3 benches/model_bench.py --params FILE` in an empty folder), to find which error the worst run follows.
+The ff_hot parameter file of the run above was edited one change at a time and the same 192 runs were run on each copy (`python3 benches/model_bench.py --params FILE` in an empty folder), to find which error the worst run follows.
 
 | change to the ff_hot parameters | worst (dB) | median (dB) |
 |---|---|---|
@@ -48,7 +48,7 @@ With no noise the worst is 86.19 dB at ff_hot, 86.31 dB at tt and 87.26 dB at ss
 ## Attempts
 
 1. Cs1, Cd1 and Ci1 three times larger, drawn and extracted: worst 85.42, 86.27 and 84.28 dB at tt, ss_cold and ff_hot.
-2. ota1's flicker noise halved, the next circuit step (control devices 3.2/20 um with Cc and Cr scaled, which the half of the flicker that they carry suggests), tried on the model first: 84.75 dB at ff_hot and 85.56 dB at tt. We did not build it, because the gain is smaller than the scatter of the worst of 64 seeds.
+2. ota1's flicker noise halved, the next circuit step (control devices 3.2/20 um with Cc and Cr scaled, which the half of the flicker that they carry suggests), tried on the model first: 84.75 dB at ff_hot and 85.56 dB at tt. It was not built, because the gain is smaller than the scatter of the worst of 64 seeds.
 3. All first-integrator noise removed from the model: 86.19 dB at ff_hot and 86.31 dB at tt, the bound for any change to the first integrator.
 
 ## The stretch row

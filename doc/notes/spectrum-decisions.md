@@ -1,6 +1,6 @@
 # Decisions in the tt spectrum record
 
-After the CLK edge was moved (note Lost clock period), the four tt records of 2048 clocks still read 88.03 dB against 90.22 dB for the model at the same tone phases, with its noise off and no mismatch. That is inside the model's spread over 16 groups of four records (85.20 to 91.03 dB), but the issue asked for the difference to be split by mechanism, so we reran one record with short steps through every comparator decision.
+After the CLK edge was moved (note Lost clock period), the four tt records of 2048 clocks still read 88.03 dB against 90.22 dB for the model at the same tone phases, with its noise off and no mismatch. That is inside the model's spread over 16 groups of four records (85.20 to 91.03 dB), and to split the difference by mechanism one record was run again with short steps through every comparator decision.
 
 benches/spectrum_decisions.sp is the spectrum deck with one more source, a PWL with a breakpoint every 0.08 ns from 0.5 ns before each CLK fall to 16 ns after it, the same steps as the comp bench takes through its decisions. Both records are tt with the tone at 0°, on the circuits and decks of commit 45ceafc (integ1 extracted, the routed sequencer).
 
