@@ -115,13 +115,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 45ceafc (``signoff run
-signoff/cadtrilevel.toml``) unless the row names another run; the run of bfc682b gave the same
-figures. Transistor rows simulate integ1 as
+All figures come from the clean-clone CI run of commit 0c533bb (``signoff run
+signoff/cadtrilevel.toml``), with Cs1 = Cd1 = 6 pF and Ci1 = 12 pF, unless the row names another
+run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
 real-number model on parameters that block runs made at the same corner through the same netlist,
 with the noise estimated from .noise and held at its kT/C floor in each phase. The SNDR is the
-worst of 16 seeds (noise and capacitor mismatch) at each of three offsets of the first integrator,
+worst of 64 seeds (noise and capacitor mismatch) at each of three offsets of the first integrator,
 its systematic value and ±6 mV, the offset row's limit. The corners are ss_cold (ss, 1.62 V, −40 °C, resistors and
 capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
@@ -136,18 +136,18 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - ff_hot
      - Limit
      - Source
-   * - SNDR, DC to 1 kHz, worst of 48 runs
+   * - SNDR, DC to 1 kHz, worst of 192 runs
      - −3 dBFS, 1 kHz, 2^16 clocks, Hann
-     - 85.72
-     - 84.82
-     - 84.21
+     - 86.09
+     - 85.18
+     - 85.02
      - ≥ 84 dB
      - model
    * - SNDR, median of the same runs
      - same
-     - 86.60
-     - 86.01
-     - 85.57
+     - 87.54
+     - 87.03
+     - 86.78
      -
      - model
    * - SNDR, ideal loop
@@ -159,43 +159,43 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - model, ideal mode
    * - SNDR at a low tone
      - −3 dBFS, 332 Hz
-     - 72.68
-     - 72.79
-     - 73.13
+     - 72.36
+     - 72.81
+     - 73.36
      -
      - model
-   * - Largest in-band spur, largest of 48 runs
+   * - Largest in-band spur, largest of 192 runs
      - −3 dBFS, 1 kHz
-     - −92.00
-     - −91.81
-     - −90.13
+     - −92.37
+     - −91.17
+     - −91.09
      - dBc
      - model
    * - Windowed DC error, worst window start
      - −0.5 FS / +0.5 FS, triangular window of 256 clocks
-     - 0.000 / 0.024
-     - 0.012 / 0.006
-     - 0.024 / −0.006
+     - −0.030 / 0.036
+     - 0.006 / −0.012
+     - 0.012 / −0.006
      - ±0.5 % FS
      - extracted
    * - Model minus transistors, mean over window starts
      - −0.5 FS / +0.5 FS
-     - 0.006 / −0.015
-     - −0.006 / 0.008
-     - −0.010 / 0.018
+     - 0.030 / −0.027
+     - −0.008 / 0.014
+     - −0.006 / 0.010
      - ±0.2 % FS
      - model and extracted
    * - Sine amplitude error
      - −3 dBFS, 1 kHz, sinc3 and fit
-     - 0.021
-     - −0.005
+     - 0.022
+     - −0.008
      - −0.022
      - ±0.5 % FS
      - extracted
    * - First-integrator offset, abs(mean) + 3 sigma
      - 30 mismatch samples
      -
-     - 3.25
+     - 4.32
      -
      - ≤ 6 mV
      - extracted
@@ -203,28 +203,28 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - outputs at VCM
      - 73.4
      - 74.1
-     - 71.3
+     - 71.4
      - ≥ 66 dB
      - extracted
    * - ota1 DC gain over the swing
      - VCM ± 0.25 V per side
      - 71.9
-     - 72.8
-     - 69.5
+     - 72.9
+     - 69.7
      - ≥ 66 dB
      - extracted
    * - ota1 / ota2 phase margin
      - integrating phase
-     - 90.7 / 87.8
-     - 86.1 / 87.6
-     - 84.7 / 87.4
+     - 96.9 / 87.8
+     - 90.0 / 87.6
+     - 88.6 / 87.4
      - ≥ 60°
      - extracted / schematic
    * - ota1 / ota2 common-mode loop phase margin
      -
-     - 87.2 / 88.6
-     - 86.8 / 89.0
-     - 86.8 / 89.3
+     - 90.1 / 88.6
+     - 89.4 / 89.0
+     - 89.3 / 89.3
      - ≥ 45°
      - extracted / schematic
    * - ENABLE to READY and settled
@@ -251,7 +251,7 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
    * - Active power
      - all supplies, reference and bias
      -
-     - 87.6
+     - 87.8
      -
      - ≤ 300 uW
      - extracted
@@ -320,11 +320,14 @@ Wake-up timing
 --------------
 
 ENABLE powers the bias at once. The sequencer starts the clock generator on the first rising CLK
-edge after a falling one, holds both integrators in reset for two clocks while the bias settles, releases
-them at the start of a phase 1 and raises READY one clock later. READY therefore follows ENABLE by
+edge after a falling one and holds both integrators in reset for two clocks while the bias settles.
+The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, whatever the
+sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-b184451). A low pulse on ENABLE of any length clears the
+0c533bb) and at the three crossings of ``make crossings`` (commit 6a2e465). At the release the
+output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
+(wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the
 sequence, and READY is low whenever ENABLE is low, also with CLK stopped.
 
 .. image:: wake_tt.png
@@ -354,7 +357,7 @@ Plots
 
 The model spectrum, the SNDR sweeps, the DC transfer and the wake-up waveform are drawn by
 ``make plots`` (python/cadtrilevel/datasheet.py) from the run folders of the clean-clone CI run of
-commit b184451 and from model runs on the parameters of that run. The DC transfer puts the
+commit 0c533bb and from model runs on the parameters of that run. The DC transfer puts the
 transistor points (mean over the window starts, integ1 extracted) on the model's curve, with the
 model's noise off. The two transistor spectra come from ``make spectrum`` and are described under
 Not met.
@@ -375,35 +378,51 @@ Not met
 -------
 
 - The comparator offset is 19.0 mV (abs(mean) + 3 sigma over 30 samples at tt, schematic, CI
-  run of b184451) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
+  runs of b184451 and 0c533bb) against its budget of 15 mV. A StrongARM with an 8/0.9 pair met the budget, but its
   kickback lifts the common mode of x2 by about 8 mV inside each comparator window, and the wake
   rows then missed (single wake runs at tt, integ1 extracted, comparator offset note).
-- The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot (schematic, CI run
-  of b184451) against the 10 ns asked of a window of tens of ns. The comparators decide within the short window of the
+- The comparator window minus the decision time for 0.1 mV is 1.30 ns at ff_hot (schematic, CI runs
+  of b184451 and 0c533bb) against the 10 ns asked of a window of tens of ns. The comparators decide within the short window of the
   clock generator, and a longer window is not built.
-- The stretch SNDR of 88 dB is missed at every corner (84.21 to 85.72 dB, model, CI run of
-  45ceafc). With kT/C at its floor, the .noise estimates put ota1's thermal noise 1.6 times over
-  its budget share at tt and its flicker noise 40% over (note First-integrator noise against its
-  budget), and the worst SNDR is only 0.21 dB over the limit at ff_hot.
+- The SNDR with 2 dB of margin (86 dB, a project row) is met only at ss_cold, and the stretch SNDR
+  of 88 dB is missed at every corner (85.02 to 86.09 dB, model, CI run of 0c533bb). With kT/C at its
+  floor the first integrator's noise is still over its budget at tt and ff_hot with the 1.5 pF
+  units, and the model with every first-integrator noise removed reads 86.19 dB at ff_hot, so the
+  margin needs a first integrator with almost no noise (notes First-integrator noise against its
+  budget and SNDR margin).
 - ota1's DC gain over VCM ± 0.25 V per side is 63.75 dB at the crossing of ff, 85 °C and 1.62 V
   against 66 dB (``make crossings`` on commit 6a2e465, extracted). Its gain at VCM there is 70.98 dB,
   and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record).
 - No decimator and no offset trim are built yet. DP and DN carry the tri-level bitstream, and the
   offset row judges the untrimmed part.
-- The stretch offset of 3 mV is missed (3.25 mV, extracted, CI run of 45ceafc).
-- Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of 45ceafc), from the third harmonic that the chosen
+- The stretch offset of 3 mV is missed (4.32 mV, extracted, CI run of 0c533bb; 3.25 mV with the
+  0.5 pF units in the run of 45ceafc).
+- Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of 0c533bb), from the third harmonic that the chosen
   NTF leaves in band.
-- The model's SNDR sweep refused the points at −45 and −40 dBFS at ss_cold, because a spur 20 dB
-  over the noise floor stands two and three bins from the tone. They are left out of the plot.
-- Four transistor records of 2048 clocks at each corner (``make spectrum`` on commit ee41ae3,
-  −3 dBFS at 625 Hz, the tone at 0, 90, 180 and 270°, integ1 extracted) agree with the model at the
-  same tone phases, with its noise off and no mismatch, since the decks draw none. At tt the noise
-  averaged over the records gives 88.03 dB against 90.22 dB for the model, and at ss_cold
-  89.48 dB against 88.26 dB. Both lie inside the range of 16 groups of four later model records
-  (85.20 to 91.03 dB at tt, 83.13 to 89.76 dB at ss_cold), which is wide, because a 2048-clock
-  record holds seven noise bins in band. Every record kept one phase 1, one phase 2 and one
-  comparator clock in each of its 2133 or 2134 periods. 27 to 48 codes a record differ from the
-  sign of the comparator input at the clock edge, for inputs of up to 9.9 mV.
+- The model's SNDR sweep at 1 kHz refused the points from −60 to −25 dBFS at every corner, because
+  a spur 28 to 59 dB below the tone, near −85 dBFS, stands two bins below it (``make plots`` on the
+  CI run of 0c533bb). Two bins are 7.8 Hz, close to the rate at which a DC input of the first
+  integrator's systematic offset in the model (19 to 32 uV) steps the loop (5 to 9 Hz, hand
+  estimate), so the spur is taken to be the tone's beat with that offset. This was not checked
+  further. The points are left out of the plot. With the 0.5 pF units (offset 79 uV at tt) only
+  −45 and −40 dBFS at ss_cold were refused.
+- The transistor records of ``make spectrum`` on commit 6a2e465 (four of 2048 clocks at each
+  corner, −3 dBFS at 625 Hz, the tone at 0, 90, 180 and 270°, integ1 extracted with its 1.5 pF
+  units) read 32.72 dB at tt and 38.48 dB at ss_cold, against 85.61 and 86.81 dB for the model at
+  the same tone phases with its noise off, and so the two plots show a white floor near −40 dBc.
+  Every record breaks 3.5 to 4.5 ms into the run. In a diagnostic run of the tt record, single
+  long steps at a phase 1 edge and after the wrap of the CLK pattern flip the latch that the
+  reset driver holds on ph1, and the integrators are reset for up to 26 ns, 11 times in 4.7 ms.
+  The same run with the earlier reset driver has no pulse. The flips are numerical, and the
+  records wait for decks that hold the steps short at those places (note Transistor records on
+  the 1.5 pF integrator).
+- The records of commit ee41ae3, with the 0.5 pF units and the earlier reset driver, agreed with
+  the model within its spread: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at
+  ss_cold, inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13
+  to 89.76 dB), which is wide, because a 2048-clock record holds seven noise bins in band. Every
+  record kept one phase 1, one phase 2 and one comparator clock in each of its 2133 or 2134
+  periods. 27 to 48 codes a record differed from the sign of the comparator input at the clock
+  edge, for inputs of up to 9.9 mV.
 - The tt record at 0°, run again with a breakpoint every 0.08 ns through each comparator decision
   (``spectrum_decisions`` deck, circuits of commit 45ceafc, integ1 extracted), reads 92.45 dB against 92.72 dB for
   the model, where the same record with the ordinary steps reads 90.20 dB. On that record the

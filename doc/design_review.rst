@@ -377,7 +377,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - rstdrv releases the reset 3.5 to 5.9 ns after ph1 rises, whatever the sequencer's delay. The
        ota1 replica tail is 22.87 um in place of 23.2 um, trimmed on the integ1 with 1.5 pF units.
        Single wake runs moved their steps by several mV with the time step, so the steps are
-       judged with a breakpoint every 0.1 ns through every CLK edge.
+       judged with a breakpoint every 0.1 ns through every CLK edge. In runs longer than about
+       3 ms single long steps flip the new latch and pulse the reset, which broke the transistor
+       records of commit 6a2e465 (pending, note Transistor records on the 1.5 pF integrator).
      - ``scripts/wake_step.py --short-steps`` at tt, ss_cold, ff_hot and the three crossings: x1
        steps by at most 4.1 mV and x2 by at most 4.9 mV; the wake rows in CI and ``make
        crossings`` at every corner and crossing, 7.83 to 11.74 us before READY at the three

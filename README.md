@@ -57,37 +57,38 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit 45ceafc (`signoff run signoff/cadtrilevel.toml`), which the run of bfc682b repeated to the last digit, at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 16 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV). Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 84.21 dB | ff_hot | met (stretch 88 dB missed) |
-| windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0242% FS | ss_cold +0.5 FS, ff_hot -0.5 FS | met |
-| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0182% FS | ff_hot, +0.5 FS | met |
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0045% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.0217% FS | ff_hot | met |
-| first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 3.25 mV | tt | met (stretch 3 mV missed) |
-| ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.3 dB | ff_hot | met |
-| ota1 DC gain over VCM ± 0.25 V per side (project row) | 66 dB at least | 69.5 dB | ff_hot | met |
-| ota1 / ota2 phase margin | 60° at least | 84.7° / 87.4° | ff_hot | met |
-| ota1 / ota2 CM loop phase margin | 45° at least | 86.8° / 88.6° | tt / ss_cold | met |
+| SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 85.02 dB | ff_hot | met (stretch 88 dB missed) |
+| the same SNDR with 2 dB of margin (project row sndr_margin) | 86 dB at least | 85.02 dB | ff_hot (85.18 at tt) | missed (pending) |
+| windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0363% FS | ss_cold +0.5 FS | met |
+| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0303% FS | ss_cold, -0.5 FS | met |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0083% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.0218% FS | ff_hot | met |
+| first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 4.32 mV | tt | met (stretch 3 mV missed) |
+| ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.4 dB | ff_hot | met |
+| ota1 DC gain over VCM ± 0.25 V per side (project row) | 66 dB at least | 69.7 dB | ff_hot | met |
+| ota1 / ota2 phase margin | 60° at least | 88.6° / 87.4° | ff_hot | met |
+| ota1 / ota2 CM loop phase margin | 45° at least | 89.3° / 88.6° | ff_hot / ss_cold | met |
 | ENABLE to READY and settled (wake) | 20 us | 17.5 us | every corner | met |
 | VDDA current in power-down (pd_current) | 500 nA | 1.65 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 87.6 uW | tt | met |
+| active power (active_power) | 300 uW | 87.8 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus, RTL and model | met |
 | sequencer setup / hold slack, 5% derate (flow) | 0 ns at least | 1951.9 / 0.253 ns | slow / fast | met |
 | routing DRC and antenna violations (flow) | 0 | 0 | stock flow | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
-| x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.037% FS | ff_hot | met |
+| x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.032% FS | ss_cold | met |
 | READY minus settled (project row) | 0 us at least | 7.8 us | every corner, ENABLE at 0.48 | met |
 | comparator offset, \|mean\| + 3 sigma, 30 samples (project row) | 15 mV | 19.0 mV | tt | missed (pending) |
 | comparator decision for 1 mV (project row) | 5 ns | 2.94 ns | ss_cold | met |
 | comparator window minus decision for 0.1 mV (project row) | 10 ns at least | 1.30 ns | ff_hot | missed (pending) |
 | clock non-overlap gap (project row) | 10 ns at least | 11.95 ns | ff_hot | met |
 
-The model's worst SNDR is 84.82, 85.72 and 84.21 dB at tt, ss_cold and ff_hot, with medians over the 48 runs of 86.01, 86.60 and 85.57 dB, and every worst run sits at the systematic offset. It reads 92.5 dB in its ideal mode and 72.7 to 73.1 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 54.5 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
+The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit bfc682b, on an unloaded machine with 8 cores, took 1535 s of wall time (1407 s of them in the signoff runs) and 141.1 CPU minutes of benches, the six dc runs 73.4 of them, the three sine runs 34.6, the offset samples 10.8, wake 5.7, comp 4.8, model 4.1 and comp_offset 4.0. That is 5.4 minutes more than the run of commit 9461e8c and over the budget of 90 (pending). Of the increase, the 48 model runs at each corner take about 0.7 minutes. The dc and sine runs took 73.4 and 34.6 minutes against 66.1 and 31.0 in the run of commit b184451. Their decks now start the CLK edge inside its repeating pattern, where ngspice keeps the short steps that it had dropped in a quarter of the rising edges, and count their clock phases (note Lost clock period). The moved edge took 7% more time points in the spectrum records; the time points of the CI runs were not counted, so the split of the increase is not measured. The run of commit 45ceafc shared the machine with nine long transistor records (4175 s, 213.4 CPU minutes) and is not compared. integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 0c533bb took 2213 s of wall time (2063 s of them in the signoff runs) and 164.0 CPU minutes of benches on 8 cores: the six dc runs 82.1 of them, the three sine runs 42.8, the offset samples 14.9, wake 6.5, comp 5.3, model 4.5 and comp_offset 4.0. The machine was shared with two to four diagnostic transistor runs of a single thread each, so these figures are not compared with earlier runs. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The dc and sine decks start the CLK edge inside its repeating pattern, where ngspice keeps the short steps that it had dropped in a quarter of the rising edges, and count their clock phases (note Lost clock period). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -101,15 +102,15 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 
 ## Known limits
 
-- The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI runs of b184451 and 45ceafc, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
+- The comparators decide within the short window of the clock generator. The comp bench, now clocked by the clock generator, reads a cclk window of 2.69, 4.28 and 9.10 ns at ff_hot, tt and ss_cold and leaves 1.30 to 5.76 ns after the decision for 0.1 mV (CI runs of b184451, 45ceafc and 0c533bb, schematic), against 10 ns asked of a window of tens of ns (pending). The long window tried on the charge-held code latch set DP and DN together at ss_cold (long comparator window note). The trip point moves by one bisection step (3.9 uV) between a stored +1 and a stored 0, so the comparator shows no hysteresis.
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum records 27 to 48 codes a record differ from the sign of the comparator input at the clock edge, for inputs of up to 9.9 mV at tt and 6.0 mV at ss_cold (`make spectrum` on commit ee41ae3, integ1 extracted).
-- Four transistor records of 2048 clocks at each corner (−3 dBFS at 625 Hz, tone at 0, 90, 180 and 270°, integ1 extracted, `make spectrum` on commit ee41ae3) agree with the model at the same tone phases, noise off and no mismatch: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at ss_cold, both inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13 to 89.76 dB). The tt record at 0° with short steps through every comparator decision reads 92.45 dB against 92.72 dB for the model and 90.20 dB with the ordinary steps, so on that record the difference is numerical; the record at 270°, which holds most of the tt gap (84.65 dB), was not rerun that way (note Decisions in the tt spectrum record).
-- With kT/C held at its floor, the in-band noise of the first integrator exceeds the budget's thermal total at tt and ff_hot, and the model's worst SNDR is only 0.21 dB over the limit at ff_hot (CI run of 45ceafc; note First-integrator noise against its budget). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
+- The transistor records of `make spectrum` on commit 6a2e465 (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 32.72 dB at tt and 38.48 dB at ss_cold against 85.61 and 86.81 dB for the model at the same tone phases, and are pending. Every record breaks 3.5 to 4.5 ms into the run, after the 1.275 ms of the CI sine runs. A diagnostic run of the tt record found the reset line pulsing 11 times in 4.7 ms, where single long steps flip the latch that the reset driver now holds on ph1 and the integrators are reset; with the earlier reset driver the same run has no pulse. The flips are numerical, and the decks must hold the steps short through the phase edges and after the wrap of the CLK pattern before the records are run again (note Transistor records on the 1.5 pF integrator). The records of commit ee41ae3 (0.5 pF units, earlier reset driver) agreed with the model within its spread, 88.03 against 90.22 dB at tt and 89.48 against 88.26 dB at ss_cold.
+- With kT/C held at its floor, the in-band noise of the first integrator is over the budget's thermal total at tt and ff_hot even with the 1.5 pF units, and the model's worst SNDR is 1.02 dB over the limit at ff_hot, short of the 2 dB of the sndr_margin row (CI run of 0c533bb; notes First-integrator noise against its budget and SNDR margin). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
 - `make crossings` on commit 6a2e465 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0363% FS and a model agreement within 0.0323% FS, and the wake settled 7.83 to 11.74 us before READY there. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
-- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.7 to 73.1 dB at 332 Hz (CI run of 45ceafc).
+- For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.4 dB at 332 Hz (CI run of 0c533bb).
 - The sinc3 decimator and the offset trim, which the specification leaves to later work, are not built. Both stand in signoff/pending (dec, trim), and the offset row judges the untrimmed part.
 
 ## Use
@@ -118,6 +119,6 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, a line as each starts and ends). It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, 79 to 86 CPU minutes and 99 minutes of wall time for commit 6a2e465 beside `make crossings`, a line as each starts and ends). `make spectrum-compare` reruns the comparison on the records already in build/spectrum. It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

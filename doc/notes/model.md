@@ -96,19 +96,19 @@ The model bench (benches/model_bench.py) runs a −3 dBFS tone on bin 256 (exact
 
 ## Results
 
-All figures come from the model. The two file rows come from `SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE` on commit 6a2e465, 192 runs each. The tt row comes from the model bench of the clean-clone CI run of commit 45ceafc, whose parameters are block runs at tt on the extracted integ1 and the schematics of the other blocks, with the noise estimated from .noise and held at its kT/C floor. The same run gives 85.72 dB at ss_cold and 84.21 dB at ff_hot.
+All figures come from the model. The two file rows come from `SIGNOFF_DIR=DIR python3 benches/model_bench.py --params FILE` on commit 6a2e465, 192 runs each. The tt row comes from the model bench of the clean-clone CI run of commit 0c533bb, whose parameters are block runs at tt on the extracted integ1 (1.5 pF units) and the schematics of the other blocks, with the noise estimated from .noise and held at its kT/C floor. The same run gives 86.09 dB at ss_cold and 85.02 dB at ff_hot.
 
 | run | worst SNDR at 1 kHz | worst seed, offset | median | SNDR at 332 Hz | largest spur | x1 / x2 peak |
 |---|---|---|---|---|---|---|
 | clean.txt | 88.97 dB | 1, −6 mV | 89.46 dB | 72.39 dB | −96.09 dBc | 0.415 / 0.494 V |
 | typical.txt | 85.11 dB | 62, +1 mV (file) | 86.29 dB | 72.27 dB | −92.79 dBc | 0.427 / 0.523 V |
-| tt block runs | 84.82 dB | 2, +0.079 mV (file) | 86.01 dB | 72.79 dB | −91.81 dBc | 0.431 / 0.494 V |
+| tt block runs | 85.18 dB | 43, +0.027 mV (file) | 87.03 dB | 72.81 dB | −91.17 dBc | 0.432 / 0.498 V |
 
 The +ideal run reads 92.50 dB at 1 kHz in every bench run. typical.txt is a typed set, not a block run. It holds the drawn capacitors, cp1 = 0.35 pF, a gain of 72 dB falling to 62 dB at ±0.6 V, ugf 2.5 MHz and 1.8 V/us for ota1, integ1_offset_v = 1 mV, comparator offsets of 5 and −4 mV with 1 mV of hysteresis, mim_sigma = 0.1%, and noise from the budget of the architecture at 27 C (ktc1_v2 = 1.6e-8, ota1_noise_v2 = 6.4e-9, ota1_flicker_v2 = 4e-11 V²). clean.txt is the same file with every error and noise set to zero and 120 dB of gain, so all its seeds give the same codes and only the offset moves its SNDR. The low tone stays near 72 dB in every run because the ideal loop puts its third harmonic in band at −72.5 dBc there, as the architecture notes.
 
-The tt figure meets the 84 dB row by 0.8 dB and misses the 88 dB stretch. Its worst run sits at the file's offset, and the median is @TTSPREAD@ dB above the worst, so the spread comes from the seeds as much as from the offset. In earlier single-seed runs, before the noise under the tone was put back, the comparator offsets alone cost 0.2 dB and the hysteresis 0.9 dB.
+The tt figure meets the 84 dB row by 1.2 dB, misses the 86 dB of the sndr_margin row and misses the 88 dB stretch. Its worst run sits at the file's offset, and the median is 1.85 dB above the worst, so the spread comes from the seeds as much as from the offset. In earlier single-seed runs, before the noise under the tone was put back, the comparator offsets alone cost 0.2 dB and the hysteresis 0.9 dB.
 
-The bench takes about 6 CPU s for its 50 model runs. At tt the block runs took 57 CPU s and the whole bench 63 CPU s, and `make model` takes about 15 CPU s.
+The bench takes about 23 CPU s for its 194 model runs. At tt the block runs took 67 CPU s and the whole bench 90 CPU s in the CI run above, on a machine shared with other runs, and `make model` takes about 15 CPU s.
 
 ## What the model leaves out
 

@@ -15,7 +15,7 @@ The path is checked on a stand-in integ1 with 1 kOhm resistors as switches and a
 
 ## Figures
 
-The figures come from the model bench of @CIRUN@, with the extracted integ1 (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF per side) and the schematics of the other blocks.
+The figures come from the model bench of the clean-clone CI run of commit 0c533bb, with the extracted integ1 (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF per side) and the schematics of the other blocks.
 
 | per clock (1e-9 V²) | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -36,7 +36,7 @@ The floor wins in both phases at every corner. In band, referred to the input:
 
 The flicker noise is integrated from the lower edge of bin 2 (1.5 bins of 3.906 Hz), the lowest frequency that the SNDR counts. It is the one part over its budget, and it did not move with the capacitors, because it is the OTA's own input-referred noise. Half of it comes from the CMFB control devices.
 
-With this noise the model's worst SNDR at −3 dBFS and 1 kHz over 64 seeds at each of three offsets of the first integrator (the file's and ±6 mV) is 86.27, 85.42 and 84.28 dB at ss_cold, tt and ff_hot, with medians of 87.65, 87.16 and 86.69 dB. This meets the specification's 84 dB and misses the project's 86 dB at tt and ff_hot (note SNDR margin).
+With this noise the model's worst SNDR at −3 dBFS and 1 kHz over 64 seeds at each of three offsets of the first integrator (the file's and ±6 mV) is 86.09, 85.18 and 85.02 dB at ss_cold, tt and ff_hot in that run, with medians of 87.54, 87.03 and 86.78 dB. The model bench on commit e714659, with the same noise and the 23.2 um replica tail in ota1's CMFB, read 86.27, 85.42 and 84.28 dB, so the worst of 192 runs moves by up to 0.7 dB between block parameter sets that differ only in the CMFB level. This meets the specification's 84 dB and misses the project's 86 dB at tt and ff_hot (note SNDR margin).
 
 ## Earlier figures
 

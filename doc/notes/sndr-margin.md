@@ -24,7 +24,9 @@ Model bench, 192 runs a corner, on the committed integ1 before and after (`signo
 | ss_cold | 85.01 | 86.60 | 86.27 | 87.65 |
 | ff_hot | 84.21 | 85.47 | 84.28 | 86.69 |
 
-The medians rose by 1.1 to 1.2 dB, but the worst run at ff_hot moved by only 0.07 dB. At every corner the worst run sits at the systematic offset (20 to 100 uV), where the median is also lowest (86.06 dB at ff_hot against 86.9 dB at ±6 mV).
+The medians rose by 1.1 to 1.2 dB, but the worst run at ff_hot moved by only 0.07 dB.
+
+After the ota1 CMFB replica tail was trimmed to 22.87 um for the wake (note Wake: the common-mode step at the reset release), the clean-clone CI run of commit 0c533bb reads 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians of 87.03, 87.54 and 86.78 dB. The model bench at the crossing ff_hot_lowv (ff, 85 C, 1.62 V; `signoff sim scripts/crossings.toml model --corner ff_hot_lowv`, commit 6a2e465) reads 85.47 dB, median 87.0 dB. The worst of 192 runs moves by up to 0.7 dB between block parameter sets that differ only in the CMFB level, about the scatter of the tail of 64 seeds, so the attempts below are judged against that scatter. At every corner the worst run sits at the systematic offset (20 to 100 uV), where the median is also lowest (86.06 dB at ff_hot against 86.9 dB at ±6 mV).
 
 ## What sets the tail
 

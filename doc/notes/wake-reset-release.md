@@ -54,7 +54,7 @@ With the 22.87 um tail every common mode steps by at most 4.86 mV (x2 at ss_cold
 
 ## Runs at the landed commit
 
-`make crossings` on commit 6a2e465, with the wake bench's ordinary steps as in CI, gives a settle margin of 7.834 to 7.835 us at ENABLE phase 0.48 and 11.74 us at 0.52 at ff_hot_lowv, ss_cold_rclow and ff_hot_rchigh (Crossings record), where the review run had the integrators settling 3.9 us after READY at ff_hot_lowv. @CIWAKE@
+`make crossings` on commit 6a2e465, with the wake bench's ordinary steps as in CI, gives a settle margin of 7.834 to 7.835 us at ENABLE phase 0.48 and 11.74 us at 0.52 at ff_hot_lowv, ss_cold_rclow and ff_hot_rchigh (Crossings record), where the review run had the integrators settling 3.9 us after READY at ff_hot_lowv. The wake bench of the clean-clone CI run of commit 0c533bb gives the same margins at tt, ss_cold and ff_hot, 7.834 to 7.835 us at 0.48 and 11.74 us at 0.52.
 
 ## Commands
 

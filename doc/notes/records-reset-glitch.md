@@ -1,0 +1,42 @@
+# Transistor records on the 1.5 pF integrator
+
+`make spectrum` on commit 6a2e465 (integ1 extracted with its 1.5 pF units, rstdrv releasing the reset into phase 1) gave records far from the model at both corners:
+
+| corner | transistors, mean of 4 records | model, same tone phases, noise off | spread of 16 model groups |
+|---|---|---|---|
+| tt | 32.72 dB | 85.61 dB | 84.94 to 90.51 dB |
+| ss_cold | 38.48 dB | 86.81 dB | 83.17 to 89.15 dB |
+
+The transistor spectra have a white floor near −40 dBc a bin across the band, where the model's noise is shaped (spectrum plots of the datasheet). The same records on commit ee41ae3, with the 0.5 pF units and the earlier rstdrv, read 88.03 and 89.48 dB.
+
+## Where the records break
+
+A sinc3 filter of 32 taps on each record, with a sine and DC fitted over each block of 64 codes, leaves a residual of 0.1 to 0.4 mV in almost every block up to code 832 to 1088 (one block of 1.2 mV at ss_cold), as in the model's codes (0.5 mV over the whole record). From there on the residual is 1 to 15 mV, the fitted amplitude falls by up to 3.5% and DC offsets of up to 13 mV come and go. The break falls 3.5 to 4.5 ms into the run in all eight records, at both corners and every tone phase. The wrong decisions against the comparator input at the clock edge rose to 39 to 70 a record, and after the break some are against inputs of 30 to 99 mV, where the comparators decide within 3 ns on their own bench.
+
+The CI sine runs end at 1.275 ms. A sine run at tt on the same commit gives the same residual as the model (0.48 mV) and an amplitude error of −0.0083% FS.
+
+## A reset pulse at a phase 1 edge
+
+The tt record at tone phase 0 was run again to 0.25 ms with integ1's nodes and rsta saved (`build/diag`, ngspice run directly on the record's netlist). At 242.713 us, 25.5 ns after CLK rises, ngspice took one step of 3.4 ns in which ph1 went from 0 to 1.73 V. At that time point the rstdrv latch node held sat at 1.26 V, its output rsta at 1.66 V, and x1p and x1n moved 17 and 29 mV towards VCM through integ1's reset switches. 1.4 ns later held was back at 0.18 V. The run gave the same point with more nodes saved, so it is a fixed event of that step history.
+
+- rstdrv alone, with rst low and an ideal ph1 of 1 ns edges, over 12 ms with the deck's options: held never exceeds 3.4 mV.
+- The same record with CLK drawn with a corner every 1 ns from 14 to 41 ns after each edge, so that no step crosses a phase edge in more than 1 ns: no pulse on rsta in 0.25 ms, with 2.6 times the time points and 1.4 times the CPU.
+
+Nothing in the circuit couples ph1 onto held, which sits behind a closed hold gate at that time. We take the pulse as numerical: a step that crosses a fast phase edge whole lets the solver settle the latch of held, heldb and heldf on a point of the other state, which the next step undoes. The earlier rstdrv, two inverters from the sequencer's rst, had no node that a step could flip this way, and ph1 did not reach it. The comparators' code latches flipped the same way under long steps (note Code latch flips).
+
+## Longer runs
+
+The same record of tt at tone phase 0 was run to 4.7 ms twice, once as committed and once with the earlier rstdrv (two inverters from rst, no latch) in place of the new one, everything else equal (ordinary steps, rsta and held saved):
+
+| rstdrv | pulses on rsta | sinc3 residual a block of 64 codes |
+|---|---|---|
+| latch on ph1 (committed) | 11: at 0.243 ms, then 10 from 3.28 to 4.40 ms | 0.1 to 0.5 mV, 1.5 mV in the last block |
+| two inverters (commit e714659) | none | 0.1 to 0.4 mV throughout |
+
+Five of the pulses are of the kind above, 25.5 ns after CLK rises, with held at 0.9 to 1.26 V for one point. The other six come 6.3 to 7.3 ns before CLK rises, in the first step of 2.5 to 3.5 ns after the wrap of the CLK source's repeating pattern, which follows steps of 200 ns through the still end of phase 2. No input of rstdrv moves there, yet held goes to 1.5 V and then 1.95 V: the latch has flipped, and the reset stays on for 26 ns, until the next phase 1 passes rst again. x1 and x2 are reset to VCM in that time (x1p and x1n from 0.924 and 0.874 V to 0.907 and 0.893 V at 4.0161 ms), which the loop cannot correct, and the record breaks. The pulses come in bursts after about 3.3 ms, as the break does in the eight records.
+
+A static latch in its hold state with ideal supplies does not flip on its own, so this is the simulator's, and it is a hazard that the latch brought into the decks.
+
+## Next
+
+The top-level decks keep short steps through the CLK edge (2 ns of corners and a flat 1 ns) but not through the phase edges that the clock generator makes 12 to 40 ns later, nor after the wrap of the CLK pattern, where a step follows 200 ns steps. The steps must be held short at both places before the records are run again, and the CI decks need the same, since a 1.2 ms dc run can meet a pulse as well (one in the first 3.2 ms of the run above). The change costs CPU in every top-level deck, against the CPU budget, so it goes with the cut of the top-level decks. The circuit is not changed for it.
