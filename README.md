@@ -106,7 +106,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum records 27 to 48 codes a record differ from the sign of the comparator input at the clock edge, for inputs of up to 9.9 mV at tt and 6.0 mV at ss_cold (`make spectrum` on commit ee41ae3, integ1 extracted).
-- The transistor records of `make spectrum` on commit 6a2e465 (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 32.72 dB at tt and 38.48 dB at ss_cold against 85.61 and 86.81 dB for the model at the same tone phases, and are pending. Every record breaks 3.5 to 4.5 ms into the run, after the 1.275 ms of the CI sine runs. A diagnostic run of the tt record found the reset line pulsing 11 times in 4.7 ms, where single long steps flip the latch that the reset driver now holds on ph1 and the integrators are reset; with the earlier reset driver the same run has no pulse. The flips are numerical, and the decks must hold the steps short through the phase edges and after the wrap of the CLK pattern before the records are run again (note Transistor records on the 1.5 pF integrator). The records of commit ee41ae3 (0.5 pF units, earlier reset driver) agreed with the model within its spread, 88.03 against 90.22 dB at tt and 89.48 against 88.26 dB at ss_cold.
+- The transistor records of `make spectrum` on commit 6a2e465 (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 32.72 dB at tt and 38.48 dB at ss_cold against 85.61 and 86.81 dB for the model at the same tone phases, and are pending. Every record breaks 3.5 to 4.5 ms into the run, after the 1.275 ms of the CI sine runs. A diagnostic run of the tt record found the reset line pulsing 11 times in 4.7 ms, where single long steps flip the latch that the reset driver now holds on ph1 and the integrators are reset; with the earlier reset driver the same run has no pulse. The flips are numerical. CLK corners every 1 ns through the phase edges remove the flips there, but not those after the wrap of the CLK pattern, where ngspice drops added corners, and the records wait for decks that keep the steps short there too (note Transistor records on the 1.5 pF integrator). The records of commit ee41ae3 (0.5 pF units, earlier reset driver) agreed with the model within its spread, 88.03 against 90.22 dB at tt and 89.48 against 88.26 dB at ss_cold.
 - With kT/C held at its floor, the in-band noise of the first integrator is over the budget's thermal total at tt and ff_hot even with the 1.5 pF units, and the model's worst SNDR is 1.02 dB over the limit at ff_hot, short of the 2 dB of the sndr_margin row (CI run of 0c533bb; notes First-integrator noise against its budget and SNDR margin). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
 - `make crossings` on commit 6a2e465 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0363% FS and a model agreement within 0.0323% FS, and the wake settled 7.83 to 11.74 us before READY there. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.

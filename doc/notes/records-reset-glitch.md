@@ -33,10 +33,14 @@ The same record of tt at tone phase 0 was run to 4.7 ms twice, once as committed
 | latch on ph1 (committed) | 11: at 0.243 ms, then 10 from 3.28 to 4.40 ms | 0.1 to 0.5 mV, 1.5 mV in the last block |
 | two inverters (commit e714659) | none | 0.1 to 0.4 mV throughout |
 
-Five of the pulses are of the kind above, 25.5 ns after CLK rises, with held at 0.9 to 1.26 V for one point. The other six come 6.3 to 7.3 ns before CLK rises, in the first step of 2.5 to 3.5 ns after the wrap of the CLK source's repeating pattern, which follows steps of 200 ns through the still end of phase 2. No input of rstdrv moves there, yet held goes to 1.5 V and then 1.95 V: the latch has flipped, and the reset stays on for 26 ns, until the next phase 1 passes rst again. x1 and x2 are reset to VCM in that time (x1p and x1n from 0.924 and 0.874 V to 0.907 and 0.893 V at 4.0161 ms), which the loop cannot correct, and the record breaks. The pulses come in bursts after about 3.3 ms, as the break does in the eight records.
+Five of the pulses are of the kind above, 25.5 ns after CLK rises, with held at 0.9 to 1.26 V for one point. The other six come 6.3 to 7.3 ns before CLK rises, in the first step of 2.5 to 3.5 ns after the wrap of the CLK source's repeating pattern, which follows steps of up to 200 ns through the still end of phase 2. No input of rstdrv moves there, yet held goes to 1.5 V and then 1.95 V: the latch has flipped, and the reset stays on for 26 ns, until the next phase 1 passes rst again. x1 and x2 are reset to VCM in that time (x1p and x1n from 0.924 and 0.874 V to 0.907 and 0.893 V at 4.0161 ms), which the loop cannot correct, and the record breaks. The pulses come in bursts after about 3.3 ms, as the break does in the eight records.
 
 A static latch in its hold state with ideal supplies does not flip on its own, so this is the simulator's, and it is a hazard that the latch brought into the decks.
 
+The committed run again with CLK drawn with a corner every 1 ns from 14 to 41 ns after each edge (2.6 times the time points) has no pulse at a phase edge in 4.7 ms, but seven flips after the wrap, from 4.19 ms on, each in the first step of 2.5 to 3.5 ns after a step of 85 to 122 ns, with the reset on for 28 to 35 ns. Its residual is 0.1 to 0.4 mV a block up to 4.2 ms and 1.5 to 1.9 mV after.
+
+Adding corners every 1 ns from the wrap to the CLK edge as well does not remove them: that run has five flips, at 0.243 ms and from 4.41 ms on, each 3.5 ns after the wrap and after a step of 85 to 133 ns, as if the new corners were not there. This matches the corners after the wrap that ngspice drops in about one clock in four (note Lost clock period). Keeping the steps short after the wrap therefore needs another way to draw CLK, for example a pattern whose wrap falls where a long step is harmless, or a source without a wrap.
+
 ## Next
 
-The top-level decks keep short steps through the CLK edge (2 ns of corners and a flat 1 ns) but not through the phase edges that the clock generator makes 12 to 40 ns later, nor after the wrap of the CLK pattern, where a step follows 200 ns steps. The steps must be held short at both places before the records are run again, and the CI decks need the same, since a 1.2 ms dc run can meet a pulse as well (one in the first 3.2 ms of the run above). The change costs CPU in every top-level deck, against the CPU budget, so it goes with the cut of the top-level decks. The circuit is not changed for it.
+The top-level decks keep short steps through the CLK edge (2 ns of corners and a flat 1 ns) but not through the phase edges that the clock generator makes 12 to 40 ns later, nor after the wrap of the CLK pattern, where a step follows steps of up to 200 ns. Corners 14 to 41 ns after each edge hold the first place, and the second is still open. The steps must be held short at both places before the records are run again, and the CI decks need the same, since a 1.2 ms dc run can meet a pulse as well (one in the first 3.2 ms of the run above). The change costs CPU in every top-level deck, against the CPU budget, so it goes with the cut of the top-level decks. The circuit is not changed for it.
