@@ -15,9 +15,9 @@ vlevel level 0 {dc_fs}
 
 .control
 set num_threads=1
-save v(dp) v(dn) v(ready) v(level) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+save v(dp) v(dn) v(ready) v(level) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 tran 20n 1.15m 0 200n
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 meas tran x1_peak_v max v(xdut.x1p)
 

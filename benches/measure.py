@@ -5,7 +5,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from cadtrilevel.measure import MeasureError, clock_phases, codes_from_waveforms, read_wrdata, sine_amplitude
+from cadtrilevel.measure import (MeasureError, clock_phases, codes_from_waveforms, read_wrdata, reset_release,
+                                 sine_amplitude)
 from cadtrilevel.settle import crossing_time, wake_times
 
 # BENCH TIMING
@@ -35,15 +36,17 @@ def codes_after_ready(path):
 
 
 def phase_periods(folder):
-    """Clock periods in phases.txt, each checked for one edge of ph1, ph2 and cclk."""
+    """Clock periods in phases.txt, each checked for one edge of ph1, ph2 and cclk, and the
+    integrator reset checked to stay low from its release to the end of the run."""
     path = os.path.join(folder, "phases.txt")
     time, values = read_wrdata(path)
-    if values.shape[1] != 3:
-        raise MeasureError(f"{path} needs ph1, ph2 and cclk, found {values.shape[1]} vectors")
-    ph1, ph2, cclk = values.T
-    vth = float(np.max(values)) / 2
+    if values.shape[1] != 4:
+        raise MeasureError(f"{path} needs ph1, ph2, cclk and rsta, found {values.shape[1]} vectors")
+    ph1, ph2, cclk, rsta = values.T
+    vth = float(np.max(values[:, :3])) / 2
     try:
         periods = clock_phases(time, ph1, ph2, cclk, CLOCK_FIRST_RISE, PERIOD, vth)
+        reset_release(time, rsta, vth)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from error
     return periods

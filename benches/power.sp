@@ -12,9 +12,9 @@ rinn inn_src inn 1k
 
 .control
 set num_threads=1
-save v(ready) v(vdda) v(vddd) v(refp_src) v(refn_src) v(vcm_src) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+save v(ready) v(vdda) v(vddd) v(refp_src) v(refn_src) v(vcm_src) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vvcm) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 tran 10n 90u 0 50n
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 
 * 16 clocks from the first CLK edge after READY
 meas tran t_ready when v(ready)=0.9 rise=1

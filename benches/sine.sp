@@ -16,9 +16,9 @@ vlevel level 0 {amplitude}
 
 .control
 set num_threads=1
-save v(dp) v(dn) v(ready) v(level) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+save v(dp) v(dn) v(ready) v(level) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 tran 20n 1.275m 0 200n
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 
 * PEAKS AFTER READY

@@ -16,13 +16,13 @@ vlevel level 0 {amplitude}
 .control
 set num_threads=1
 save v(dp) v(dn) v(ready) v(level) v(xdut.cclk) v(xdut.sum1p) v(xdut.sum1n) v(xdut.sum2p) v(xdut.sum2n)
-save v(xdut.ph1) v(xdut.ph2) v(xdut.run) v(xdut.xclk.en1g) v(xdut.xclk.en2g) v(xdut.xclk.ok1) v(xdut.xclk.ok2) v(xdut.xclk.clki)
+save v(xdut.ph1) v(xdut.ph2) v(xdut.run) v(xdut.xclk.en1g) v(xdut.xclk.en2g) v(xdut.xclk.ok1) v(xdut.xclk.ok2) v(xdut.xclk.clki) v(xdut.rsta)
 tran 20n 8.34m 0 200n
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 let sum1 = v(xdut.sum1p) - v(xdut.sum1n)
 let sum2 = v(xdut.sum2p) - v(xdut.sum2n)
 wrdata sums.txt v(xdut.cclk) sum1 sum2
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 wrdata clkgen.txt v(xdut.run) v(xdut.xclk.en1g) v(xdut.xclk.en2g) v(xdut.xclk.ok1) v(xdut.xclk.ok2) v(xdut.xclk.clki)
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt

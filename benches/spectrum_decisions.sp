@@ -50,13 +50,13 @@ rfine fine 0 1
 .control
 set num_threads=1
 save v(dp) v(dn) v(ready) v(level) v(xdut.cclk) v(xdut.sum1p) v(xdut.sum1n) v(xdut.sum2p) v(xdut.sum2n)
-save v(xdut.ph1) v(xdut.ph2)
+save v(xdut.ph1) v(xdut.ph2) v(xdut.rsta)
 tran 20n 8.34m 0 200n
 wrdata bits.txt v(dp) v(dn) v(ready) v(level)
 let sum1 = v(xdut.sum1p) - v(xdut.sum1n)
 let sum2 = v(xdut.sum2p) - v(xdut.sum2n)
 wrdata sums.txt v(xdut.cclk) sum1 sum2
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 shell python3 $ROOT/benches/cpu_time.py
 source cpu_time.txt
 .endc

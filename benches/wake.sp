@@ -16,9 +16,9 @@ rinn inn_src inn 1k
 
 .control
 set num_threads=1
-save i(vrefp_in) v(dp) v(dn) v(enable) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vbp) v(vdda) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+save i(vrefp_in) v(dp) v(dn) v(enable) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vg1p) v(xdut.vg1n) v(xdut.vbp) v(vdda) v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 tran 10n 60u 0 50n
-wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk)
+wrdata phases.txt v(xdut.ph1) v(xdut.ph2) v(xdut.cclk) v(xdut.rsta)
 
 * DP and DN never high together, and no REFP current, from 10 ns until ENABLE rises
 let both_high = v(dp) * v(dn) / (v(vdda) * v(vdda))

@@ -227,18 +227,20 @@ def phase_pulses(clocks, first_cclk=2):
         "ph1": [(rise + 20e-9, fall + 7e-9) for rise, fall in zip(rises, falls)],
         "ph2": [(fall + 22e-9, rise + CLOCK_PERIOD + 5e-9) for rise, fall in zip(rises, falls)],
         "cclk": [(fall + 1e-9, fall + 5e-9) for fall in falls[first_cclk:]],
+        # the integrator reset, released 5 ns into the phase 1 of clock 1
+        "rsta": [(0.0, rises[1] + 25e-9)],
     }
 
 
 def phase_record(pulses, end, level=1.8, ramp=0.5e-9):
-    """Sample times and the three phases, as ngspice steps them: short at every edge, 50 ns between."""
+    """Sample times, the three phases and the reset, as ngspice steps them: short at every edge, 50 ns between."""
     corners = {name: sorted(t for start, stop in edges for t in (start, start + ramp, stop, stop + ramp))
                for name, edges in pulses.items()}
     edges = np.concatenate([np.array(t) for t in corners.values()] + [[end]])
     time = np.union1d(np.arange(0, end, 50e-9), edges)
     time = time[time <= end]
     values = []
-    for name in ("ph1", "ph2", "cclk"):
+    for name in ("ph1", "ph2", "cclk", "rsta"):
         points = np.array(corners[name])
         shape = np.tile([0.0, level, level, 0.0], len(points) // 4)
         values.append(np.interp(time, points, shape) if len(points) else np.zeros_like(time))
@@ -246,7 +248,7 @@ def phase_record(pulses, end, level=1.8, ramp=0.5e-9):
 
 
 def check(pulses, end=FIRST_RISE + 12.5 * CLOCK_PERIOD, period=CLOCK_PERIOD):
-    time, (ph1, ph2, cclk) = phase_record(pulses, end)
+    time, (ph1, ph2, cclk, _) = phase_record(pulses, end)
     return measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, period, 0.9)
 
 
@@ -310,14 +312,14 @@ def test_too_few_periods_fail():
 
 
 def test_phase_threshold_is_used():
-    time, (ph1, ph2, cclk) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD, level=0.8)
+    time, (ph1, ph2, cclk, _) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD, level=0.8)
     with pytest.raises(measure.MeasureError):
         measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, CLOCK_PERIOD, 0.9)
     assert measure.clock_phases(time, ph1, ph2, cclk, FIRST_RISE, CLOCK_PERIOD, 0.4) == 10
 
 
 def test_phases_of_unequal_length_fail():
-    time, (ph1, ph2, cclk) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    time, (ph1, ph2, cclk, _) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
     with pytest.raises(measure.MeasureError):
         measure.clock_phases(time, ph1, ph2[:-1], cclk, FIRST_RISE, CLOCK_PERIOD, 0.9)
 
@@ -340,6 +342,39 @@ def test_post_fails_on_a_lost_phase(tmp_path):
         assert result.returncode != 0
         assert "=" not in result.stdout
         assert "no ph1" in result.stderr
+
+
+def test_reset_release_is_found():
+    time, (*_, rsta) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    assert measure.reset_release(time, rsta, 0.9) == pytest.approx(FIRST_RISE + CLOCK_PERIOD + 25.25e-9)
+
+
+@pytest.mark.parametrize("pulse, message", [
+    ((0.02e-3, 0.02e-3 + 30e-9), r"rises again 1 times after its release at 0\.0044 ms, first at 0\.0200 ms"),
+    (None, None),
+])
+def test_reset_raised_after_its_release_fails(pulse, message):
+    pulses = phase_pulses(13)
+    if pulse is None:
+        pulses["rsta"] = [(0.0, FIRST_RISE + 13 * CLOCK_PERIOD)]
+        message = "never falls"
+    else:
+        pulses["rsta"].append(pulse)
+    time, (*_, rsta) = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.reset_release(time, rsta, 0.9)
+
+
+def test_post_fails_on_a_reset_pulse(tmp_path):
+    pulses = phase_pulses(13)
+    pulses["rsta"].append((0.03e-3, 0.03e-3 + 26e-9))
+    time, vectors = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
+    write_pairs(tmp_path / "phases.txt", time, *vectors)
+    for command in ("power", "sine", "wake"):
+        result = run_post(tmp_path, command)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+        assert "rises again" in result.stderr
 
 
 def bad_phase_file(path, fault):

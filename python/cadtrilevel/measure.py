@@ -148,6 +148,27 @@ def clock_phases(time, ph1, ph2, cclk, first_rise, period, vth, minimum=4):
     return count
 
 
+def reset_release(time, reset, vth):
+    """Time at which the integrator reset falls for good; a reset raised again after it fails.
+
+    Once released, the reset line stays low for the whole run: a pulse on it puts x1 and x2 back
+    to VCM, which the loop cannot correct (note Transistor records on the 1.5 pF integrator).
+    """
+    time = np.asarray(time, dtype=float)
+    reset = np.asarray(reset, dtype=float)
+    if time.ndim != 1 or reset.shape != time.shape or len(time) < 2:
+        raise MeasureError("the reset needs one value for every time point, and at least two points")
+    falls = rising_edges(time, -reset, -vth)
+    if falls.size == 0:
+        raise MeasureError(f"the reset never falls through {vth:.3g} V in the record")
+    rises = rising_edges(time, reset, vth)
+    again = rises[rises > falls[0]]
+    if again.size:
+        raise MeasureError(f"the reset rises again {again.size} times after its release at "
+                           f"{falls[0] * 1e3:.4f} ms, first at {again[0] * 1e3:.4f} ms")
+    return float(falls[0])
+
+
 # FILTERS
 def triangular_window(length):
     k = np.arange(length)

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from cadtrilevel import model, spectrum
-from cadtrilevel.measure import MeasureError, clock_phases, codes_from_waveforms, read_wrdata
+from cadtrilevel.measure import MeasureError, clock_phases, codes_from_waveforms, read_wrdata, reset_release
 from cadtrilevel.settle import crossing_time
 
 PERIOD = 3.90625e-6
@@ -64,12 +64,15 @@ def transistor_codes(folder):
 
 
 def counted_periods(folder):
-    """Clock periods of the whole run that hold one phase 1, one phase 2 and one comparator clock."""
+    """Clock periods of the whole run that hold one phase 1, one phase 2 and one comparator clock,
+    with the integrator reset low from its release to the end."""
     time, values = read_wrdata(folder / "phases.txt")
-    if values.shape[1] != 3:
-        raise MeasureError(f"{folder / 'phases.txt'} needs ph1, ph2 and cclk")
-    ph1, ph2, cclk = values.T
-    return clock_phases(time, ph1, ph2, cclk, CLOCK_FIRST_RISE, PERIOD, float(np.max(ph1)) / 2,
+    if values.shape[1] != 4:
+        raise MeasureError(f"{folder / 'phases.txt'} needs ph1, ph2, cclk and rsta")
+    ph1, ph2, cclk, rsta = values.T
+    vth = float(np.max(ph1)) / 2
+    reset_release(time, rsta, vth)
+    return clock_phases(time, ph1, ph2, cclk, CLOCK_FIRST_RISE, PERIOD, vth,
                         minimum=POINTS + SETTLE_CLOCKS)
 
 
