@@ -378,9 +378,17 @@ yet, the case stands in ``signoff/pending`` under its own key.
        ota1 replica tail is 22.87 um in place of 23.2 um, trimmed on the integ1 with 1.5 pF units.
        Single wake runs moved their steps by several mV with the time step, so the steps are
        judged with a breakpoint every 0.1 ns through every CLK edge. In runs longer than about
-       3 ms single long steps flip the new latch and pulse the reset, which broke the transistor
-       records of commit 6a2e465 (pending, note Transistor records on the 1.5 pF integrator).
+       3 ms single long steps flipped the new latch and pulsed the reset, which broke the transistor
+       records of commit 6a2e465. The top-level decks now draw CLK with its wrap 400 ns before the
+       rising edge and a corner every 2 ns through the phase edges, and every top-level bench and
+       record fails a run whose reset rises again after its release (commit 29828ef, note
+       Transistor records on the 1.5 pF integrator).
      - ``scripts/wake_step.py --short-steps`` at tt, ss_cold, ff_hot and the three crossings: x1
        steps by at most 4.1 mV and x2 by at most 4.9 mV; the wake rows in CI and ``make
        crossings`` at every corner and crossing, 7.83 to 11.74 us before READY at the three
-       crossings on commit 6a2e465 (note Wake: the common-mode step at the reset release).
+       crossings on commit 6a2e465 (note Wake: the common-mode step at the reset release). On
+       commit 29828ef the wake rows of ``make crossings`` miss with ordinary steps at ff_hot_lowv
+       and ff_hot_rchigh and are met by the same runs with short steps, 7.834 to 11.742 us before
+       READY (Crossings record; pending row crossing_wake_steps). The reset check in
+       ``benches/measure.py`` and ``transistor_spectrum.py``, with tests of a pulse after the
+       release and of a reset that never falls.

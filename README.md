@@ -88,7 +88,7 @@ Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadt
 
 The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit 0c533bb took 2213 s of wall time (2063 s of them in the signoff runs) and 164.0 CPU minutes of benches on 8 cores: the six dc runs 82.1 of them, the three sine runs 42.8, the offset samples 14.9, wake 6.5, comp 5.3, model 4.5 and comp_offset 4.0. The machine was shared with two to four diagnostic transistor runs of a single thread each, so these figures are not compared with earlier runs. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The dc and sine decks start the CLK edge inside its repeating pattern, where ngspice keeps the short steps that it had dropped in a quarter of the rising edges, and count their clock phases (note Lost clock period). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 0c533bb took 2213 s of wall time (2063 s of them in the signoff runs) and 164.0 CPU minutes of benches on 8 cores: the six dc runs 82.1 of them, the three sine runs 42.8, the offset samples 14.9, wake 6.5, comp 5.3, model 4.5 and comp_offset 4.0. The machine was shared with two to four diagnostic transistor runs of a single thread each, so these figures are not compared with earlier runs. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -119,6 +119,6 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, 79 to 86 CPU minutes and 99 minutes of wall time for commit 6a2e465 beside `make crossings`, a line as each starts and ends). `make spectrum-compare` reruns the comparison on the records already in build/spectrum. It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, 79 to 86 CPU minutes and 99 minutes of wall time for commit 6a2e465 beside `make crossings`, a line as each starts and ends). `make spectrum-compare` reruns the comparison on the records already in build/spectrum. It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one, or on a reset raised again after its release. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

@@ -41,6 +41,22 @@ The committed run again with CLK drawn with a corner every 1 ns from 14 to 41 ns
 
 Adding corners every 1 ns from the wrap to the CLK edge as well does not remove them: that run has five flips, at 0.243 ms and from 4.41 ms on, each 3.5 ns after the wrap and after a step of 85 to 133 ns, as if the new corners were not there. This matches the corners after the wrap that ngspice drops in about one clock in four (note Lost clock period). Keeping the steps short after the wrap therefore needs another way to draw CLK, for example a pattern whose wrap falls where a long step is harmless, or a source without a wrap.
 
-## Next
+## Fix in the decks
 
-The top-level decks keep short steps through the CLK edge (2 ns of corners and a flat 1 ns) but not through the phase edges that the clock generator makes 12 to 40 ns later, nor after the wrap of the CLK pattern, where a step follows steps of up to 200 ns. Corners 14 to 41 ns after each edge hold the first place, and the second is still open. The steps must be held short at both places before the records are run again, and the CI decks need the same, since a 1.2 ms dc run can meet a pulse as well (one in the first 3.2 ms of the run above). The change costs CPU in every top-level deck, against the CPU budget, so it goes with the cut of the top-level decks. The circuit is not changed for it.
+Four more runs of the same tt record at tone phase 0 to 4.7 ms, each a copy of the committed deck with only CLK changed, ngspice run directly on the record's netlist, rsta and held saved (`build/diag`, not committed); one run at ss_cold with the last CLK:
+
+| CLK | corner | pulses on rsta | time points |
+|---|---|---|---|
+| as committed (run above) | tt | 11 | 190,816 |
+| wrap 400 ns before the rising edge, no added corners | tt | 1, 25.5 ns after CLK rises, in a step of 3.4 ns | 190,369 |
+| wrap 400 ns before the edge, a corner every 1 ns from 3 to 31 ns after each edge | tt | none | 488,184 |
+| wrap 400 ns before the edge, a corner every 2 ns from 3 to 47 ns after each edge | tt | none | 397,720 |
+| the same | ss_cold | none | 422,975 |
+
+With the wrap in the still end of phase 2, no flip follows it. The first step after the wrap is 20 ns and ends long before the edge, and in the runs with added corners at both corners every one of the 1202 rising edges has a time point on its start. The corners every 2 ns reach past the latest phase edge, the rise of ph2 42.6 ns after the CLK fall at ss_cold (phases of the ss_cold record at 0°), and hold every step there to 1.07 ns or less at both corners, against 3.4 ns for the step that flipped the latch. They cost 2.1 times the time points of the committed deck at tt, fewer than the 1 ns corners to 31 ns (2.6 times), which do not reach the phase edges at ss_cold.
+
+The top-level bench include now draws CLK this way for every top-level deck (commit 29828ef). The circuit is unchanged. Every top-level bench and every record also saves rsta and fails a run in which the reset rises again after its release, as it fails one that loses a clock phase.
+
+## Records on the new decks
+
+`make spectrum` on commit 29828ef runs the eight records with the new CLK and the reset check; each record now takes about 2 CPU hours on a loaded machine. Their comparison with the model is not in yet (pending row spectrum_records).

@@ -62,3 +62,7 @@ With the 22.87 um tail every common mode steps by at most 4.86 mV (x2 at ss_cold
     signoff sim scripts/crossings.toml wake --corner C --at enable_phase=0.48,0.52 --out build/wk/C
     python3 scripts/wake_step.py build/wk/C/spec/wake/*
     python3 scripts/wake_step.py --short-steps build/wk/C/spec/wake/C_enable_phase_0.48 build/short_C
+
+## Crossings on the decks with short steps through the phase edges
+
+`make crossings` on commit 29828ef, where the top-level decks hold a corner every 2 ns through the phase edges, misses the wake rows with the bench's ordinary steps at ff_hot_lowv (ENABLE phase 0.48, settled 7.79 us after READY) and ff_hot_rchigh (both phases, 3.89 us after READY): x2's common mode drifts by 13 to 18 mV over the clocks after the release and comes back with a time constant of about 6 us. The six crossing runs again with `scripts/wake_step.py --short-steps` settle 7.834 to 7.835 us before READY at phase 0.48 and 11.74 us at 0.52, with steps of at most 4.07 mV (x1) and 4.87 mV (x2), so the drift is the charge error of the ordinary steps described above, now larger at ff_hot with the new corners. The wake bench at ff_hot on the same commit, with ordinary steps, settles 7.834 us before READY. `make crossings` does not yet rerun its wake runs with short steps, so its record shows the misses (pending row crossing_wake_steps, Crossings record).
