@@ -173,16 +173,16 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - model
    * - Windowed DC error, worst window start
      - −0.5 FS / +0.5 FS, triangular window of 256 clocks
-     - −0.030 / 0.036
-     - 0.006 / −0.012
-     - 0.012 / −0.006
+     - 0.006 / 0.006
+     - 0.000 / 0.000
+     - 0.006 / 0.012
      - ±0.5 % FS
      - extracted
    * - Model minus transistors, mean over window starts
      - −0.5 FS / +0.5 FS
-     - 0.030 / −0.027
-     - −0.008 / 0.014
-     - −0.006 / 0.010
+     - −0.002 / 0.002
+     - −0.002 / 0.004
+     - 0.000 / −0.004
      - ±0.2 % FS
      - model and extracted
    * - Sine amplitude error
@@ -325,7 +325,8 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-0c533bb) and at the three crossings of ``make crossings`` (commit 6a2e465). At the release the
+0c533bb) and at the three crossings of ``make crossings`` (commit 29828ef, wake runs with short
+steps; with ordinary steps two crossings miss by numerical drift, Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the
 sequence, and READY is low whenever ENABLE is low, also with CLK stopped.
@@ -409,13 +410,17 @@ Not met
 - The transistor records of ``make spectrum`` on commit 6a2e465 (four of 2048 clocks at each
   corner, −3 dBFS at 625 Hz, the tone at 0, 90, 180 and 270°, integ1 extracted with its 1.5 pF
   units) read 32.72 dB at tt and 38.48 dB at ss_cold, against 85.61 and 86.81 dB for the model at
-  the same tone phases with its noise off, and so the two plots show a white floor near −40 dBc.
+  the same tone phases with its noise off, with a white floor near −40 dBc.
   Every record breaks 3.5 to 4.5 ms into the run. In a diagnostic run of the tt record, single
   long steps at a phase 1 edge and after the wrap of the CLK pattern flip the latch that the
   reset driver holds on ph1, and the integrators are reset for up to 26 ns, 11 times in 4.7 ms.
-  The same run with the earlier reset driver has no pulse. The flips are numerical, and the
-  records wait for decks that hold the steps short at those places (note Transistor records on
-  the 1.5 pF integrator).
+  The same run with the earlier reset driver has no pulse. The flips are numerical. The decks of
+  commit 29828ef draw CLK with its wrap 400 ns before the rising edge and a corner every 2 ns
+  through the phase edges, and diagnostic runs of the tt and ss_cold records to 4.7 ms on them
+  have no pulse. On those decks the four tt records read 89.65 dB against 85.61 dB for the model,
+  inside the spread of 16 model groups (84.94 to 90.51 dB), and the tt plot shows them; the ss_cold
+  records had not finished at this writing, so the ss_cold plot still shows the broken records of
+  commit 6a2e465 (note Transistor records on the 1.5 pF integrator).
 - The records of commit ee41ae3, with the 0.5 pF units and the earlier reset driver, agreed with
   the model within its spread: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at
   ss_cold, inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13

@@ -63,8 +63,8 @@ Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadt
 |---|---|---|---|---|
 | SNDR, -3 dBFS 1 kHz, DC to 1 kHz, model (sndr) | 84 dB at least | 85.02 dB | ff_hot | met (stretch 88 dB missed) |
 | the same SNDR with 2 dB of margin (project row sndr_margin) | 86 dB at least | 85.02 dB | ff_hot (85.18 at tt) | missed (pending) |
-| windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0363% FS | ss_cold +0.5 FS | met |
-| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0303% FS | ss_cold, -0.5 FS | met |
+| windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0121% FS | ff_hot +0.5 FS | met |
+| model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0040% FS | tt +0.5 FS and ff_hot +0.5 FS | met |
 | sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0083% FS | tt | met |
 | sine amplitude error, every corner (function) | ±0.5% FS | -0.0218% FS | ff_hot | met |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 4.32 mV | tt | met (stretch 3 mV missed) |
@@ -109,7 +109,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The transistor records of `make spectrum` on commit 6a2e465 (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 32.72 dB at tt and 38.48 dB at ss_cold against 85.61 and 86.81 dB for the model at the same tone phases, and are pending. Every record breaks 3.5 to 4.5 ms into the run, after the 1.275 ms of the CI sine runs. A diagnostic run of the tt record found the reset line pulsing 11 times in 4.7 ms, where single long steps flip the latch that the reset driver now holds on ph1 and the integrators are reset; with the earlier reset driver the same run has no pulse. The flips are numerical. CLK corners every 1 ns through the phase edges remove the flips there, but not those after the wrap of the CLK pattern, where ngspice drops added corners, and the records wait for decks that keep the steps short there too (note Transistor records on the 1.5 pF integrator). The records of commit ee41ae3 (0.5 pF units, earlier reset driver) agreed with the model within its spread, 88.03 against 90.22 dB at tt and 89.48 against 88.26 dB at ss_cold.
 - With kT/C held at its floor, the in-band noise of the first integrator is over the budget's thermal total at tt and ff_hot even with the 1.5 pF units, and the model's worst SNDR is 1.02 dB over the limit at ff_hot, short of the 2 dB of the sndr_margin row (CI run of 0c533bb; notes First-integrator noise against its budget and SNDR margin). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
-- `make crossings` on commit 6a2e465 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0363% FS and a model agreement within 0.0323% FS, and the wake settled 7.83 to 11.74 us before READY there. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
+- `make crossings` on commit 29828ef (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0061% FS and a model agreement within 0.0061% FS. With the wake bench's ordinary steps the wake rows miss at ff_hot_lowv (settled 7.79 us after READY) and ff_hot_rchigh (3.89 us after READY), where x2's common mode drifts by 13 to 18 mV after the release; the same six runs with a breakpoint every 0.1 ns through every CLK edge settle 7.834 to 11.742 us before READY at every crossing, so the drift is numerical (pending row crossing_wake_steps, Crossings record). ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.4 dB at 332 Hz (CI run of 0c533bb).
 - The sinc3 decimator and the offset trim, which the specification leaves to later work, are not built. Both stand in signoff/pending (dec, trim), and the offset row judges the untrimmed part.
 

@@ -59,4 +59,11 @@ The top-level bench include now draws CLK this way for every top-level deck (com
 
 ## Records on the new decks
 
-`make spectrum` on commit 29828ef runs the eight records with the new CLK and the reset check; each record now takes about 2 CPU hours on a loaded machine. Their comparison with the model is not in yet (pending row spectrum_records).
+`make spectrum` on commit 29828ef, the eight records with the new CLK and the reset check, beside a clean-clone CI run and `make crossings`, so about 2 CPU hours a record (7398 to 7673 CPU s at tt, 705,076 to 705,604 time points). No record raised the reset after its release (at 12.25 us), and each kept one of each clock phase in all 2133 periods.
+
+| corner | transistors, mean of 4 records | model, same tone phases, noise off | spread of 16 model groups |
+|---|---|---|---|
+| tt | 89.65 dB (91.10, 89.02, 88.85, 89.99 at 0, 90, 180, 270°) | 85.61 dB | 84.94 to 90.51 dB |
+| ss_cold | not finished at this stop | | |
+
+At tt the records lie inside the model's spread, 4.04 dB above the model's mean at the same phases. 40 to 56 codes a record differ from the sign of the comparator input at the clock edge, all for inputs of 7.8 mV or less, where the broken records had inputs of up to 96 mV.
