@@ -115,7 +115,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 0c533bb (``signoff run
+All figures come from the clean-clone CI run of commit 29828ef (``signoff run
 signoff/cadtrilevel.toml``), with Cs1 = Cd1 = 6 pF and Ci1 = 12 pF, unless the row names another
 run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
@@ -187,9 +187,9 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      - model and extracted
    * - Sine amplitude error
      - −3 dBFS, 1 kHz, sinc3 and fit
-     - 0.022
+     - 0.003
      - −0.008
-     - −0.022
+     - 0.001
      - ±0.5 % FS
      - extracted
    * - First-integrator offset, abs(mean) + 3 sigma
@@ -251,7 +251,7 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
    * - Active power
      - all supplies, reference and bias
      -
-     - 87.8
+     - 87.6
      -
      - ≤ 300 uW
      - extracted
@@ -325,7 +325,7 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-0c533bb) and at the three crossings of ``make crossings`` (commit 29828ef, wake runs with short
+29828ef) and at the three crossings of ``make crossings`` (commit 29828ef, wake runs with short
 steps; with ordinary steps two crossings miss by numerical drift, Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the

@@ -57,7 +57,7 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 29828ef (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -65,8 +65,8 @@ Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadt
 | the same SNDR with 2 dB of margin (project row sndr_margin) | 86 dB at least | 85.02 dB | ff_hot (85.18 at tt) | missed (pending) |
 | windowed DC mean error at ±0.5 FS, worst window start (dc_mean) | ±0.5% FS | 0.0121% FS | ff_hot +0.5 FS | met |
 | model minus transistors, windowed DC mean (model_agreement) | ±0.2% FS | 0.0040% FS | tt +0.5 FS and ff_hot +0.5 FS | met |
-| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0083% FS | tt | met |
-| sine amplitude error, every corner (function) | ±0.5% FS | -0.0218% FS | ff_hot | met |
+| sine amplitude error, -3 dBFS 1 kHz, tt (function_typ) | ±0.5% FS | -0.0079% FS | tt | met |
+| sine amplitude error, every corner (function) | ±0.5% FS | -0.0079% FS | tt | met |
 | first integrator offset, \|mean\| + 3 sigma, 30 samples (offset) | 6 mV | 4.32 mV | tt | met (stretch 3 mV missed) |
 | ota1 DC gain, extracted (ota1_gain) | 66 dB at least | 71.4 dB | ff_hot | met |
 | ota1 DC gain over VCM ± 0.25 V per side (project row) | 66 dB at least | 69.7 dB | ff_hot | met |
@@ -74,7 +74,7 @@ Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadt
 | ota1 / ota2 CM loop phase margin | 45° at least | 89.3° / 88.6° | ff_hot / ss_cold | met |
 | ENABLE to READY and settled (wake) | 20 us | 17.5 us | every corner | met |
 | VDDA current in power-down (pd_current) | 500 nA | 1.65 nA | ff_hot | met |
-| active power (active_power) | 300 uW | 87.8 uW | tt | met |
+| active power (active_power) | 300 uW | 87.6 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus, RTL and model | met |
 | sequencer setup / hold slack, 5% derate (flow) | 0 ns at least | 1951.9 / 0.253 ns | slow / fast | met |
 | routing DRC and antenna violations (flow) | 0 | 0 | stock flow | met |
@@ -88,7 +88,7 @@ Figures from the clean-clone CI run of commit 0c533bb (`signoff run signoff/cadt
 
 The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit 0c533bb took 2213 s of wall time (2063 s of them in the signoff runs) and 164.0 CPU minutes of benches on 8 cores: the six dc runs 82.1 of them, the three sine runs 42.8, the offset samples 14.9, wake 6.5, comp 5.3, model 4.5 and comp_offset 4.0. The machine was shared with two to four diagnostic transistor runs of a single thread each, so these figures are not compared with earlier runs. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 29828ef took 4966 s of wall time and 259.4 CPU minutes of benches on 8 cores: the six dc runs 146.0 of them, the three sine runs 70.3, the offset samples 14.7, wake 9.5, model 6.5, comp 4.8, comp_offset 3.2 and power 1.8. The machine was shared with eight single-thread transistor records and `make crossings` (load about 16), so these figures are not compared with earlier runs. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
