@@ -417,10 +417,11 @@ Not met
   The same run with the earlier reset driver has no pulse. The flips are numerical. The decks of
   commit 29828ef draw CLK with its wrap 400 ns before the rising edge and a corner every 2 ns
   through the phase edges, and diagnostic runs of the tt and ss_cold records to 4.7 ms on them
-  have no pulse. On those decks the four tt records read 89.65 dB against 85.61 dB for the model,
-  inside the spread of 16 model groups (84.94 to 90.51 dB), and the tt plot shows them; the ss_cold
-  records had not finished at this writing, so the ss_cold plot still shows the broken records of
-  commit 6a2e465 (note Transistor records on the 1.5 pF integrator).
+  have no pulse. On those decks (``make spectrum`` on commit 29828ef, the records that the two plots
+  show) the four records read 89.65 dB at tt and 87.23 dB at ss_cold against 85.61 and 86.55 dB for
+  the model at the same tone phases, inside the spread of 16 model groups (84.94 to 90.51 and 84.83
+  to 90.28 dB), with no reset pulse and every clock phase kept (note Transistor records on the
+  1.5 pF integrator).
 - The records of commit ee41ae3, with the 0.5 pF units and the earlier reset driver, agreed with
   the model within its spread: 88.03 dB against 90.22 dB at tt and 89.48 dB against 88.26 dB at
   ss_cold, inside the range of 16 groups of four later model records (85.20 to 91.03 and 83.13

@@ -382,7 +382,8 @@ yet, the case stands in ``signoff/pending`` under its own key.
        records of commit 6a2e465. The top-level decks now draw CLK with its wrap 400 ns before the
        rising edge and a corner every 2 ns through the phase edges, and every top-level bench and
        record fails a run whose reset rises again after its release (commit 29828ef, note
-       Transistor records on the 1.5 pF integrator).
+       Transistor records on the 1.5 pF integrator). The records on 29828ef read 89.65 and 87.23 dB
+       at tt and ss_cold, inside the model's spread.
      - ``scripts/wake_step.py --short-steps`` at tt, ss_cold, ff_hot and the three crossings: x1
        steps by at most 4.1 mV and x2 by at most 4.9 mV; the wake rows in CI and ``make
        crossings`` at every corner and crossing, 7.83 to 11.74 us before READY at the three

@@ -106,7 +106,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The comparator offset is 19.0 mV (\|mean\| + 3 sigma over 30 samples, schematic) against its 15 mV budget. A larger StrongARM met the budget, but its kickback lifts the common mode of x2 by about 8 mV inside every comparator window, against under 1 mV with the present pair, and the wake rows then missed (single wake runs at tt with each pair, integ1 extracted, comparator offset note).
 - The windowed DC figures are multiples of 0.0061% FS, the smallest weight of the triangular window, and a dc record of 289 codes holds three window starts after the 32 settling clocks. The figure at +0.5 FS depends on the x1 state at the ends of each window, with the input on a quantizer threshold, and has moved by up to 0.3% FS with the simulator's step choices in earlier runs (note DC error split at ss_cold).
 - Comparator decisions on inputs of a few mV depend on the time step (comparator offset note). The top-level decks do not hold the short steps of the comparator benches, and in the 2048-clock spectrum records 27 to 48 codes a record differ from the sign of the comparator input at the clock edge, for inputs of up to 9.9 mV at tt and 6.0 mV at ss_cold (`make spectrum` on commit ee41ae3, integ1 extracted).
-- The transistor records of `make spectrum` on commit 6a2e465 (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 32.72 dB at tt and 38.48 dB at ss_cold against 85.61 and 86.81 dB for the model at the same tone phases, and are pending. Every record breaks 3.5 to 4.5 ms into the run, after the 1.275 ms of the CI sine runs. A diagnostic run of the tt record found the reset line pulsing 11 times in 4.7 ms, where single long steps flip the latch that the reset driver now holds on ph1 and the integrators are reset; with the earlier reset driver the same run has no pulse. The flips are numerical. CLK corners every 1 ns through the phase edges remove the flips there, but not those after the wrap of the CLK pattern, where ngspice drops added corners, and the records wait for decks that keep the steps short there too (note Transistor records on the 1.5 pF integrator). The records of commit ee41ae3 (0.5 pF units, earlier reset driver) agreed with the model within its spread, 88.03 against 90.22 dB at tt and 89.48 against 88.26 dB at ss_cold.
+- The transistor records of `make spectrum` on commit 29828ef (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 89.65 dB at tt and 87.23 dB at ss_cold against 85.61 and 86.55 dB for the model at the same tone phases, inside the spread of 16 model groups (84.94 to 90.51 and 84.83 to 90.28 dB), with no reset pulse and every clock phase kept. The records of commit 6a2e465 had broken 3.5 to 4.5 ms into the run (32.72 and 38.48 dB): single long steps at the phase 1 edge and after the wrap of the CLK pattern flipped the latch that the reset driver holds on ph1, and the integrators were reset. The flips were numerical, and commit 29828ef draws CLK with its wrap 400 ns before the rising edge and a corner every 2 ns through the phase edges (note Transistor records on the 1.5 pF integrator).
 - With kT/C held at its floor, the in-band noise of the first integrator is over the budget's thermal total at tt and ff_hot even with the 1.5 pF units, and the model's worst SNDR is 1.02 dB over the limit at ff_hot, short of the 2 dB of the sndr_margin row (CI run of 0c533bb; notes First-integrator noise against its budget and SNDR margin). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
 - `make crossings` on commit 29828ef (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0061% FS and a model agreement within 0.0061% FS. With the wake bench's ordinary steps the wake rows miss at ff_hot_lowv (settled 7.79 us after READY) and ff_hot_rchigh (3.89 us after READY), where x2's common mode drifts by 13 to 18 mV after the release; the same six runs with a breakpoint every 0.1 ns through every CLK edge settle 7.834 to 11.742 us before READY at every crossing, so the drift is numerical (pending row crossing_wake_steps, Crossings record). ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
@@ -119,6 +119,6 @@ Two commands do all the set-up on a fresh machine with the tools below. `make de
 
 Needed tools: ngspice, Yosys (with read_slang), Icarus Verilog, Verilator, OpenROAD with the stock flow under FLOW_HOME, KLayout, the SKY130 kit under PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/cadtrilevel.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. Rows that are not met or not built yet stand in signoff/pending with their reasons, and CI prints that list. `.ci/run` installs what it uses, builds everything from source, runs `make test` and `make layout`, runs `signoff run` on every configuration in signoff/ and prints each bench's CPU time. The layout script needs PYTHON_EXE, a Python with the klayout module, and the layout checks need Magic and netgen.
 
-`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, 79 to 86 CPU minutes and 99 minutes of wall time for commit 6a2e465 beside `make crossings`, a line as each starts and ends). `make spectrum-compare` reruns the comparison on the records already in build/spectrum. It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one, or on a reset raised again after its release. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
+`make model` builds the model's Verilator binary into build/model, and `make flow` runs the stock OpenROAD flow on the sequencer into build/flow (`make seq-routed` turns its routed netlist into the SPICE that the top-level benches simulate). `make plots` draws the datasheet's plots from the run folders of the last whole sign-off run and from model runs on its parameters. `make spectrum` runs eight transistor records of 2048 clocks at once, at tt and ss_cold with the tone at 0, 90, 180 and 270° (85 to 90 CPU minutes each and 100 minutes of wall time on 8 cores for commit ee41ae3, 79 to 86 CPU minutes and 99 minutes of wall time for commit 6a2e465 beside `make crossings`, 123 to 139 CPU minutes and about 200 minutes of wall time for commit 29828ef beside `make crossings` and a CI run, a line as each starts and ends). `make spectrum-compare` reruns the comparison on the records already in build/spectrum. It then compares the in-band noise averaged over the four records of each corner with the model's at the same tone phases, with the model's noise off and no mismatch, since the decks draw none, and prints the range over 16 such groups of later model records as the error bar. Every record counts its clock phases and fails on a lost one, or on a reset raised again after its release. `signoff sim scripts/spectrum.toml spectrum_decisions --corner tt --at phase=0` reruns the tt record at 0° with short steps through every comparator decision (about 4.3 CPU hours).
 
 Two sweeps run outside CI and print a line per run. `make crossings` runs each block's shortest bench, the dc bench and the wake bench at the crossings of the supply, temperature and passive ranges that are not sign-off corners, and writes doc/crossings.md. `make mismatch` runs the dc bench at ±0.5 FS over 8 fixed-seed mismatch samples at tt and writes doc/mismatch.md. `make comp-offset` finds the offset of one comparator by bisection over 30 fixed-seed samples at tt and writes doc/comp_offset.md.

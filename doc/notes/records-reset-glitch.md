@@ -59,11 +59,11 @@ The top-level bench include now draws CLK this way for every top-level deck (com
 
 ## Records on the new decks
 
-`make spectrum` on commit 29828ef, the eight records with the new CLK and the reset check, beside a clean-clone CI run and `make crossings`, so about 2 CPU hours a record (7398 to 7673 CPU s at tt, 705,076 to 705,604 time points). No record raised the reset after its release (at 12.25 us), and each kept one of each clock phase in all 2133 periods.
+`make spectrum` on commit 29828ef, the eight records with the new CLK and the reset check, beside a clean-clone CI run and `make crossings`, so about 2 CPU hours a record (7398 to 7673 CPU s at tt, 705,076 to 705,604 time points there). No record raised the reset after its release (at 12.25 us), and each kept one of each clock phase in all 2133 periods.
 
 | corner | transistors, mean of 4 records | model, same tone phases, noise off | spread of 16 model groups |
 |---|---|---|---|
 | tt | 89.65 dB (91.10, 89.02, 88.85, 89.99 at 0, 90, 180, 270°) | 85.61 dB | 84.94 to 90.51 dB |
-| ss_cold | not finished at this stop | | |
+| ss_cold | 87.23 dB (87.52, 83.91, 94.11, 88.70) | 86.55 dB | 84.83 to 90.28 dB |
 
-At tt the records lie inside the model's spread, 4.04 dB above the model's mean at the same phases. 40 to 56 codes a record differ from the sign of the comparator input at the clock edge, all for inputs of 7.8 mV or less, where the broken records had inputs of up to 96 mV.
+At both corners the records lie inside the model's spread, 4.04 dB (tt) and 0.67 dB (ss_cold) above the model's mean at the same phases. 28 to 56 codes a record differ from the sign of the comparator input at the clock edge, all for inputs of 7.8 mV or less, where the broken records had inputs of up to 96 mV. The model's mean at ss_cold is that of its bench rerun for this comparison (86.81 dB in the comparison of 6a2e465).
