@@ -227,7 +227,7 @@ def phase_pulses(clocks, first_cclk=2):
         "ph1": [(rise + 20e-9, fall + 7e-9) for rise, fall in zip(rises, falls)],
         "ph2": [(fall + 22e-9, rise + CLOCK_PERIOD + 5e-9) for rise, fall in zip(rises, falls)],
         "cclk": [(fall + 1e-9, fall + 5e-9) for fall in falls[first_cclk:]],
-        # the integrator reset, released 5 ns into the phase 1 of clock 1
+        # the integrator reset, released 5 ns into the phase 1 of clock 1 (RELEASE)
         "rsta": [(0.0, rises[1] + 25e-9)],
     }
 
@@ -332,49 +332,45 @@ def test_post_prints_the_periods(tmp_path):
     assert result.stdout == "clock_periods = 10\n"
 
 
-def test_post_fails_on_a_lost_phase(tmp_path):
-    pulses = phase_pulses(13)
+RELEASE = FIRST_RISE + CLOCK_PERIOD + 25e-9
+
+
+def lose_ph1(pulses):
     del pulses["ph1"][6]
+
+
+def pulse_reset(pulses):
+    pulses["rsta"].append((0.03e-3, 0.03e-3 + 26e-9))
+
+
+@pytest.mark.parametrize("fault, message", [(lose_ph1, "no ph1"), (pulse_reset, "rises again")])
+def test_post_fails_on_a_lost_phase_or_a_reset_pulse(tmp_path, fault, message):
+    pulses = phase_pulses(13)
+    fault(pulses)
     time, vectors = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
     write_pairs(tmp_path / "phases.txt", time, *vectors)
     for command in ("power", "sine", "wake"):
         result = run_post(tmp_path, command)
         assert result.returncode != 0
         assert "=" not in result.stdout
-        assert "no ph1" in result.stderr
+        assert message in result.stderr
 
 
 def test_reset_release_is_found():
     time, (*_, rsta) = phase_record(phase_pulses(13), FIRST_RISE + 12.5 * CLOCK_PERIOD)
-    assert measure.reset_release(time, rsta, 0.9) == pytest.approx(FIRST_RISE + CLOCK_PERIOD + 25.25e-9)
+    assert measure.reset_release(time, rsta, 0.9) == pytest.approx(RELEASE + 0.25e-9)
 
 
-@pytest.mark.parametrize("pulse, message", [
-    ((0.02e-3, 0.02e-3 + 30e-9), r"rises again 1 times after its release at 0\.0044 ms, first at 0\.0200 ms"),
-    (None, None),
+@pytest.mark.parametrize("rsta, message", [
+    ([(0.0, RELEASE), (0.02e-3, 0.02e-3 + 30e-9)],
+     r"rises again 1 times after its release at 0\.0044 ms, first at 0\.0200 ms"),
+    ([(0.0, FIRST_RISE + 13 * CLOCK_PERIOD)], "never falls"),
 ])
-def test_reset_raised_after_its_release_fails(pulse, message):
-    pulses = phase_pulses(13)
-    if pulse is None:
-        pulses["rsta"] = [(0.0, FIRST_RISE + 13 * CLOCK_PERIOD)]
-        message = "never falls"
-    else:
-        pulses["rsta"].append(pulse)
-    time, (*_, rsta) = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
+def test_reset_raised_after_its_release_or_never_released_fails(rsta, message):
+    pulses = dict(phase_pulses(13), rsta=rsta)
+    time, (*_, reset) = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
     with pytest.raises(measure.MeasureError, match=message):
-        measure.reset_release(time, rsta, 0.9)
-
-
-def test_post_fails_on_a_reset_pulse(tmp_path):
-    pulses = phase_pulses(13)
-    pulses["rsta"].append((0.03e-3, 0.03e-3 + 26e-9))
-    time, vectors = phase_record(pulses, FIRST_RISE + 12.5 * CLOCK_PERIOD)
-    write_pairs(tmp_path / "phases.txt", time, *vectors)
-    for command in ("power", "sine", "wake"):
-        result = run_post(tmp_path, command)
-        assert result.returncode != 0
-        assert "=" not in result.stdout
-        assert "rises again" in result.stderr
+        measure.reset_release(time, reset, 0.9)
 
 
 def bad_phase_file(path, fault):
