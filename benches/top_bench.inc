@@ -27,9 +27,9 @@ ribias vdda ibias 10meg
 
 * CLOCK AND ENABLE
 * CLK has 2 ns edges drawn as four pieces, then a corner every 2 ns from 3 to 47 ns after the
-* start of each edge. The corners hold the steps to 1.07 ns or less (diagnostic run at tt) while the
-* sequencer flops switch and the clock generator and rstdrv make their edges, 2 to 43 ns after the
-* CLK edges (ph2 rises up to 42.6 ns after the CLK fall at ss_cold). With one straight ramp the
+* start of each edge. The corners hold the steps to 1.07 ns or less (diagnostic runs at tt and
+* ss_cold) while the sequencer flops switch and the clock generator and rstdrv make their edges,
+* 2 to 43 ns after the CLK edges (ph2 rises up to 42.6 ns after the CLK fall at ss_cold). With one straight ramp the
 * first cut's comparators set DP and DN together in 17 of 322 clocks of the sine run at tt, and
 * single steps of 3.4 ns across the rise of phase 1 flipped the release latch of rstdrv.
 * The repeated pattern starts 400 ns before the rising edge, in the still end of phase 2, because
