@@ -163,7 +163,8 @@ def report_rows(outcome, indent="    "):
 def crossings_plan():
     plan = [(bench, corner, None) for bench, _ in BLOCK_BENCHES for corner in CROSSINGS]
     plan += [("dc", corner, {"dc_fs": ["-0.5", "0.5"]}) for corner in NOT_CORNERS]
-    plan += [("wake", corner, {"enable_phase": ["0.48", "0.52"]}) for corner in NOT_CORNERS]
+    # The wake deck with short steps through every CLK edge (wake_short in scripts/crossings.toml).
+    plan += [("wake_short", corner, {"enable_phase": ["0.48", "0.52"]}) for corner in NOT_CORNERS]
     return plan
 
 
@@ -173,6 +174,10 @@ def crossings():
              "Each block's shortest bench at slow and cold, and the block benches, the dc bench and the wake bench",
              "at the crossings of the specification's ranges that are not sign-off corners (schematic, or extracted",
              "where a cell is drawn, as `signoff sim` reports). Written by `make crossings`.", "",
+             "The wake bench runs here as wake_short, the same deck with a corner every 0.1 ns through each CLK",
+             "edge, and its rows repeat the wake rows. With the ordinary steps of the CI deck, x2's common mode",
+             "drifts after the release at the fast and hot crossings by a charge error of the steps (note Wake:",
+             "the common-mode step at the reset release).", "",
              "A run is judged by the figures in its own log, and the rows that `signoff sim` judged from",
              "them are listed after the figures. A run with no folder, no log or no figure is a failure.", "",
              "| crossing | process | supply | temperature | passives |", "|---|---|---|---|---|",
