@@ -4,6 +4,11 @@ Each block's shortest bench at slow and cold, and the block benches, the dc benc
 at the crossings of the specification's ranges that are not sign-off corners (schematic, or extracted
 where a cell is drawn, as `signoff sim` reports). Written by `make crossings`.
 
+The wake bench runs here as wake_short, the same deck with a corner every 0.1 ns through each CLK
+edge, and its rows repeat the wake rows. With the ordinary steps of the CI deck, x2's common mode
+drifts after the release at the fast and hot crossings by a charge error of the steps (note Wake:
+the common-mode step at the reset release).
+
 A run is judged by the figures in its own log, and the rows that `signoff sim` judged from
 them are listed after the figures. A run with no folder, no log or no figure is a failure.
 
@@ -44,18 +49,18 @@ them are listed after the figures. A run with no folder, no log or no figure is 
 | pd | ff_hot_lowv | ff_hot_lowv | idda_na 1.28629, iddd_na 114.327, ipin_na 0.488766 |
 | pd | ss_cold_rclow | ss_cold_rclow | idda_na 0.227088, iddd_na 49.8413, ipin_na 0.00164722 |
 | pd | ff_hot_rchigh | ff_hot_rchigh | idda_na 1.65376, iddd_na 208.866, ipin_na 0.523422 |
-| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_-0.5 | phase1_noise_v2 2.5945e-09, phase1_floor_v2 3.2598e-09, phase1_noise_over_floor 0.7959, phase2_noise_v2 5.4193e-10, phase2_floor_v2 3.2598e-09, phase2_noise_over_floor 0.1662, blocks_cpu_s 59.34, x1_peak_v 1.10562, t_ready 1.61269e-05, x1p_max_v 1.10562, x1p_min_v 0.689389, x1n_max_v 1.11525, x1n_min_v 0.706111, x2p_max_v 0.996071, x2p_min_v 0.81264, x2n_max_v 1.02541, x2n_min_v 0.838003, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs -0.002, model_spread_pct_fs 0.0061, agreement_pct_fs -0.0061 |
-| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_0.5 | phase1_noise_v2 2.5945e-09, phase1_floor_v2 3.2598e-09, phase1_noise_over_floor 0.7959, phase2_noise_v2 5.4193e-10, phase2_floor_v2 3.2598e-09, phase2_noise_over_floor 0.1662, blocks_cpu_s 56.79, x1_peak_v 1.11738, t_ready 1.61269e-05, x1p_max_v 1.11738, x1p_min_v 0.706198, x1n_max_v 1.1028, x1n_min_v 0.688421, x2p_max_v 1.02057, x2p_min_v 0.838427, x2n_max_v 0.996218, x2n_min_v 0.811958, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs 0.0061, model_spread_pct_fs 0, agreement_pct_fs 0.002 |
-| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_-0.5 | phase1_noise_v2 1.578e-09, phase1_floor_v2 2.4009e-09, phase1_noise_over_floor 0.6572, phase2_noise_v2 4.5574e-10, phase2_floor_v2 2.4009e-09, phase2_noise_over_floor 0.1898, blocks_cpu_s 65.04, x1_peak_v 1.08191, t_ready 1.61278e-05, x1p_max_v 1.08191, x1p_min_v 0.649146, x1n_max_v 1.11077, x1n_min_v 0.702188, x2p_max_v 0.979281, x2p_min_v 0.826346, x2n_max_v 0.987202, x2n_min_v 0.83166, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs -0.002, model_spread_pct_fs 0.0061, agreement_pct_fs -0.0061 |
-| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_0.5 | phase1_noise_v2 1.578e-09, phase1_floor_v2 2.4009e-09, phase1_noise_over_floor 0.6572, phase2_noise_v2 4.5574e-10, phase2_floor_v2 2.4009e-09, phase2_noise_over_floor 0.1898, blocks_cpu_s 64.1, x1_peak_v 1.11478, t_ready 1.61278e-05, x1p_max_v 1.11478, x1p_min_v 0.70302, x1n_max_v 1.07897, x1n_min_v 0.650826, x2p_max_v 0.984524, x2p_min_v 0.829509, x2n_max_v 0.983455, x2n_min_v 0.826939, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.004, model_spread_pct_fs 0.0061, agreement_pct_fs 0.004 |
-| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_-0.5 | phase1_noise_v2 2.3378e-09, phase1_floor_v2 2.9035e-09, phase1_noise_over_floor 0.8052, phase2_noise_v2 4.0893e-10, phase2_floor_v2 2.9035e-09, phase2_noise_over_floor 0.1408, blocks_cpu_s 76.08, x1_peak_v 1.10638, t_ready 1.61266e-05, x1p_max_v 1.10638, x1p_min_v 0.696268, x1n_max_v 1.09808, x1n_min_v 0.700393, x2p_max_v 0.964503, x2p_min_v 0.8031, x2n_max_v 1.00582, x2n_min_v 0.856298, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.0061, model_spread_pct_fs 0, agreement_pct_fs 0.0061 |
-| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_0.5 | phase1_noise_v2 2.3378e-09, phase1_floor_v2 2.9035e-09, phase1_noise_over_floor 0.8052, phase2_noise_v2 4.0893e-10, phase2_floor_v2 2.9035e-09, phase2_noise_over_floor 0.1408, blocks_cpu_s 81.12, x1_peak_v 1.10102, t_ready 1.61266e-05, x1p_max_v 1.10102, x1p_min_v 0.700152, x1n_max_v 1.10511, x1n_min_v 0.695348, x2p_max_v 1.00714, x2p_min_v 0.829689, x2n_max_v 0.989219, x2n_min_v 0.803843, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.004, model_spread_pct_fs 0.0061, agreement_pct_fs 0.004 |
-| wake | ff_hot_lowv | ff_hot_lowv_enable_phase_0.48 | both_high_max 4.56507e-09, refp_peak_ua 0.00377094, clock_periods 11, ready_only_us 13.751, settled_us 21.541, ready_us 21.541, settle_margin_us -7.791 |
-| wake | ff_hot_lowv | ff_hot_lowv_enable_phase_0.52 | both_high_max 4.56507e-09, refp_peak_ua 0.00377094, clock_periods 10, ready_only_us 17.501, settled_us 5.76, ready_us 17.501, settle_margin_us 11.741 |
-| wake | ss_cold_rclow | ss_cold_rclow_enable_phase_0.48 | both_high_max 4.67319e-09, refp_peak_ua 0.00876139, clock_periods 11, ready_only_us 13.752, settled_us 5.916, ready_us 13.752, settle_margin_us 7.835 |
-| wake | ss_cold_rclow | ss_cold_rclow_enable_phase_0.52 | both_high_max 4.67319e-09, refp_peak_ua 0.00876139, clock_periods 10, ready_only_us 17.502, settled_us 5.76, ready_us 17.502, settle_margin_us 11.742 |
-| wake | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.48 | both_high_max 3.32464e-09, refp_peak_ua 0.00945844, clock_periods 11, ready_only_us 13.751, settled_us 17.635, ready_us 17.635, settle_margin_us -3.885 |
-| wake | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.52 | both_high_max 3.32464e-09, refp_peak_ua 0.00945844, clock_periods 10, ready_only_us 17.501, settled_us 21.385, ready_us 21.385, settle_margin_us -3.885 |
+| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_-0.5 | phase1_noise_v2 2.5945e-09, phase1_floor_v2 3.2598e-09, phase1_noise_over_floor 0.7959, phase2_noise_v2 5.4193e-10, phase2_floor_v2 3.2598e-09, phase2_noise_over_floor 0.1662, blocks_cpu_s 47.81, x1_peak_v 1.10562, t_ready 1.61269e-05, x1p_max_v 1.10562, x1p_min_v 0.689389, x1n_max_v 1.11525, x1n_min_v 0.706111, x2p_max_v 0.996071, x2p_min_v 0.81264, x2n_max_v 1.02541, x2n_min_v 0.838003, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs -0.002, model_spread_pct_fs 0.0061, agreement_pct_fs -0.0061 |
+| dc | ff_hot_lowv | ff_hot_lowv_dc_fs_0.5 | phase1_noise_v2 2.5945e-09, phase1_floor_v2 3.2598e-09, phase1_noise_over_floor 0.7959, phase2_noise_v2 5.4193e-10, phase2_floor_v2 3.2598e-09, phase2_noise_over_floor 0.1662, blocks_cpu_s 43.25, x1_peak_v 1.11738, t_ready 1.61269e-05, x1p_max_v 1.11738, x1p_min_v 0.706198, x1n_max_v 1.1028, x1n_min_v 0.688421, x2p_max_v 1.02057, x2p_min_v 0.838427, x2n_max_v 0.996218, x2n_min_v 0.811958, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs 0.0061, model_spread_pct_fs 0, agreement_pct_fs 0.002 |
+| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_-0.5 | phase1_noise_v2 1.578e-09, phase1_floor_v2 2.4009e-09, phase1_noise_over_floor 0.6572, phase2_noise_v2 4.5574e-10, phase2_floor_v2 2.4009e-09, phase2_noise_over_floor 0.1898, blocks_cpu_s 49.97, x1_peak_v 1.08191, t_ready 1.61278e-05, x1p_max_v 1.08191, x1p_min_v 0.649146, x1n_max_v 1.11077, x1n_min_v 0.702188, x2p_max_v 0.979281, x2p_min_v 0.826346, x2n_max_v 0.987202, x2n_min_v 0.83166, clock_periods 292, windows 3, error_pct_fs 0.0061, error_mean_pct_fs 0.004, error_spread_pct_fs 0.0061, model_error_mean_pct_fs -0.002, model_spread_pct_fs 0.0061, agreement_pct_fs -0.0061 |
+| dc | ss_cold_rclow | ss_cold_rclow_dc_fs_0.5 | phase1_noise_v2 1.578e-09, phase1_floor_v2 2.4009e-09, phase1_noise_over_floor 0.6572, phase2_noise_v2 4.5574e-10, phase2_floor_v2 2.4009e-09, phase2_noise_over_floor 0.1898, blocks_cpu_s 51.37, x1_peak_v 1.11478, t_ready 1.61278e-05, x1p_max_v 1.11478, x1p_min_v 0.70302, x1n_max_v 1.07897, x1n_min_v 0.650826, x2p_max_v 0.984524, x2p_min_v 0.829509, x2n_max_v 0.983455, x2n_min_v 0.826939, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.004, model_spread_pct_fs 0.0061, agreement_pct_fs 0.004 |
+| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_-0.5 | phase1_noise_v2 2.3378e-09, phase1_floor_v2 2.9035e-09, phase1_noise_over_floor 0.8052, phase2_noise_v2 4.0893e-10, phase2_floor_v2 2.9035e-09, phase2_noise_over_floor 0.1408, blocks_cpu_s 45.95, x1_peak_v 1.10638, t_ready 1.61266e-05, x1p_max_v 1.10638, x1p_min_v 0.696268, x1n_max_v 1.09808, x1n_min_v 0.700393, x2p_max_v 0.964503, x2p_min_v 0.8031, x2n_max_v 1.00582, x2n_min_v 0.856298, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.0061, model_spread_pct_fs 0, agreement_pct_fs 0.0061 |
+| dc | ff_hot_rchigh | ff_hot_rchigh_dc_fs_0.5 | phase1_noise_v2 2.3378e-09, phase1_floor_v2 2.9035e-09, phase1_noise_over_floor 0.8052, phase2_noise_v2 4.0893e-10, phase2_floor_v2 2.9035e-09, phase2_noise_over_floor 0.1408, blocks_cpu_s 46.69, x1_peak_v 1.10102, t_ready 1.61266e-05, x1p_max_v 1.10102, x1p_min_v 0.700152, x1n_max_v 1.10511, x1n_min_v 0.695348, x2p_max_v 1.00714, x2p_min_v 0.829689, x2n_max_v 0.989219, x2n_min_v 0.803843, clock_periods 292, windows 3, error_pct_fs 0, error_mean_pct_fs 0, error_spread_pct_fs 0, model_error_mean_pct_fs 0.004, model_spread_pct_fs 0.0061, agreement_pct_fs 0.004 |
+| wake_short | ff_hot_lowv | ff_hot_lowv_enable_phase_0.48 | both_high_max 4.56507e-09, refp_peak_ua 0.00377094, clock_periods 11, ready_only_us 13.751, settled_us 5.916, ready_us 13.751, settle_margin_us 7.834 |
+| wake_short | ff_hot_lowv | ff_hot_lowv_enable_phase_0.52 | both_high_max 4.56507e-09, refp_peak_ua 0.00377094, clock_periods 10, ready_only_us 17.501, settled_us 5.76, ready_us 17.501, settle_margin_us 11.741 |
+| wake_short | ss_cold_rclow | ss_cold_rclow_enable_phase_0.48 | both_high_max 4.67319e-09, refp_peak_ua 0.00876139, clock_periods 11, ready_only_us 13.752, settled_us 5.916, ready_us 13.752, settle_margin_us 7.835 |
+| wake_short | ss_cold_rclow | ss_cold_rclow_enable_phase_0.52 | both_high_max 4.67319e-09, refp_peak_ua 0.00876139, clock_periods 10, ready_only_us 17.502, settled_us 5.76, ready_us 17.502, settle_margin_us 11.742 |
+| wake_short | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.48 | both_high_max 3.32464e-09, refp_peak_ua 0.00945844, clock_periods 11, ready_only_us 13.751, settled_us 5.916, ready_us 13.751, settle_margin_us 7.834 |
+| wake_short | ff_hot_rchigh | ff_hot_rchigh_enable_phase_0.52 | both_high_max 3.32464e-09, refp_peak_ua 0.00945844, clock_periods 10, ready_only_us 17.501, settled_us 5.76, ready_us 17.501, settle_margin_us 11.74 |
 
 Rows that `signoff sim` judged at these crossings:
 
@@ -119,24 +124,24 @@ Rows that `signoff sim` judged at these crossings:
 | dc | ss_cold_rclow | model_agreement | met on the schematic: -0.0061 % FS (at least -0.2, at most 0.2) at ss_cold_rclow dc_fs=-0.5; 2 values from -0.0061 to 0.004 |
 | dc | ff_hot_rchigh | dc_mean | met on the schematic: 0 % FS (at least -0.5, at most 0.5) at ff_hot_rchigh dc_fs=-0.5; 2 values from 0 to 0 |
 | dc | ff_hot_rchigh | model_agreement | met on the schematic: 0.0061 % FS (at least -0.2, at most 0.2) at ff_hot_rchigh dc_fs=-0.5; 2 values from 0.004 to 0.0061 |
-| wake | ff_hot_lowv | wake | missed on the schematic: 21.541 us (at most 20) at ff_hot_lowv enable_phase=0.48; 2 values from 17.501 to 21.541, 1 outside |
-| wake | ff_hot_lowv | wake_settled | missed on the schematic: -7.791 us (at least 0) at ff_hot_lowv enable_phase=0.48; 2 values from -7.791 to 11.741, 1 outside |
-| wake | ff_hot_lowv | wake_latches | met on the schematic: 4.565071e-09 (at most 0.01) at ff_hot_lowv enable_phase=0.48; 2 values from 4.5651e-09 to 4.5651e-09 |
-| wake | ff_hot_lowv | wake_refp | met on the schematic: 0.003770941 uA (at most 1) at ff_hot_lowv enable_phase=0.48; 2 values from 0.0037709 to 0.0037709 |
-| wake | ss_cold_rclow | wake | met on the schematic: 17.502 us (at most 20) at ss_cold_rclow enable_phase=0.52; 2 values from 13.752 to 17.502 |
-| wake | ss_cold_rclow | wake_settled | met on the schematic: 7.835 us (at least 0) at ss_cold_rclow enable_phase=0.48; 2 values from 7.835 to 11.742 |
-| wake | ss_cold_rclow | wake_latches | met on the schematic: 4.673187e-09 (at most 0.01) at ss_cold_rclow enable_phase=0.48; 2 values from 4.6732e-09 to 4.6732e-09 |
-| wake | ss_cold_rclow | wake_refp | met on the schematic: 0.008761394 uA (at most 1) at ss_cold_rclow enable_phase=0.48; 2 values from 0.0087614 to 0.0087614 |
-| wake | ff_hot_rchigh | wake | missed on the schematic: 21.385 us (at most 20) at ff_hot_rchigh enable_phase=0.52; 2 values from 17.635 to 21.385, 1 outside |
-| wake | ff_hot_rchigh | wake_settled | missed on the schematic: -3.885 us (at least 0) at ff_hot_rchigh enable_phase=0.48; 2 values from -3.885 to -3.885, 2 outside |
-| wake | ff_hot_rchigh | wake_latches | met on the schematic: 3.324639e-09 (at most 0.01) at ff_hot_rchigh enable_phase=0.48; 2 values from 3.3246e-09 to 3.3246e-09 |
-| wake | ff_hot_rchigh | wake_refp | met on the schematic: 0.009458438 uA (at most 1) at ff_hot_rchigh enable_phase=0.48; 2 values from 0.0094584 to 0.0094584 |
+| wake_short | ff_hot_lowv | wake_short | met on the schematic: 17.501 us (at most 20) at ff_hot_lowv enable_phase=0.52; 2 values from 13.751 to 17.501 |
+| wake_short | ff_hot_lowv | wake_short_settled | met on the schematic: 7.834 us (at least 0) at ff_hot_lowv enable_phase=0.48; 2 values from 7.834 to 11.741 |
+| wake_short | ff_hot_lowv | wake_short_latches | met on the schematic: 4.565071e-09 (at most 0.01) at ff_hot_lowv enable_phase=0.48; 2 values from 4.5651e-09 to 4.5651e-09 |
+| wake_short | ff_hot_lowv | wake_short_refp | met on the schematic: 0.003770941 uA (at most 1) at ff_hot_lowv enable_phase=0.48; 2 values from 0.0037709 to 0.0037709 |
+| wake_short | ss_cold_rclow | wake_short | met on the schematic: 17.502 us (at most 20) at ss_cold_rclow enable_phase=0.52; 2 values from 13.752 to 17.502 |
+| wake_short | ss_cold_rclow | wake_short_settled | met on the schematic: 7.835 us (at least 0) at ss_cold_rclow enable_phase=0.48; 2 values from 7.835 to 11.742 |
+| wake_short | ss_cold_rclow | wake_short_latches | met on the schematic: 4.673187e-09 (at most 0.01) at ss_cold_rclow enable_phase=0.48; 2 values from 4.6732e-09 to 4.6732e-09 |
+| wake_short | ss_cold_rclow | wake_short_refp | met on the schematic: 0.008761394 uA (at most 1) at ss_cold_rclow enable_phase=0.48; 2 values from 0.0087614 to 0.0087614 |
+| wake_short | ff_hot_rchigh | wake_short | met on the schematic: 17.501 us (at most 20) at ff_hot_rchigh enable_phase=0.52; 2 values from 13.751 to 17.501 |
+| wake_short | ff_hot_rchigh | wake_short_settled | met on the schematic: 7.834 us (at least 0) at ff_hot_rchigh enable_phase=0.48; 2 values from 7.834 to 11.74 |
+| wake_short | ff_hot_rchigh | wake_short_latches | met on the schematic: 3.324639e-09 (at most 0.01) at ff_hot_rchigh enable_phase=0.48; 2 values from 3.3246e-09 to 3.3246e-09 |
+| wake_short | ff_hot_rchigh | wake_short_refp | met on the schematic: 0.009458438 uA (at most 1) at ff_hot_rchigh enable_phase=0.48; 2 values from 0.0094584 to 0.0094584 |
 
 ## This record
 
-The tables above come from `make crossings` on commit 29828ef (integ1 with 1.5 pF units, extracted; rstdrv releasing the reset into phase 1; the 22.87 um replica tail of ota1's CMFB; CLK drawn with its wrap 400 ns before the rising edge and a corner every 2 ns through the phase edges), run beside the eight transistor records of `make spectrum`, so its CPU figures are from a loaded machine. The dc runs took 997 to 1170 CPU s each and the wake runs 48 to 62, against 744 to 875 and 30 to 36 for the same benches on commit 6a2e465 under the same load, which is the cost of the corners.
+The tables above come from `make crossings` on commit bcc05e5 (integ1 with 1.5 pF units, extracted; rstdrv releasing the reset into phase 1; the 22.87 um replica tail of ota1's CMFB; CLK drawn with its wrap 400 ns before the rising edge and a corner every 2 ns through the phase edges), the only job on the machine: 62 minutes of wall time, 117 CPU minutes. The dc runs took 687 to 1031 CPU s each and the wake_short runs 221 to 285.
 
-- The wake rows miss in three of the six runs with the bench's ordinary steps: the integrators settle 7.79 us after READY at ff_hot_lowv (ENABLE phase 0.48) and 3.89 us after it at ff_hot_rchigh (both phases). In each, x2's common mode drifts by 13 to 18 mV over the clocks after the release and creeps back with a time constant of about 6 us. The same six runs again with a breakpoint every 0.1 ns from 1 ns before to 40 ns after every CLK edge (`python3 scripts/wake_step.py --short-steps`, same decks, figures read with the bench's own settling rule) settle 7.834 to 7.835 us before READY at phase 0.48 and 11.74 us before it at 0.52 at every crossing, with common-mode steps of at most 4.07 mV (x1) and 4.87 mV (x2, ss_cold_rclow) and no common mode further than 5.77 mV from its final value. The drift is therefore the charge error on the floating CMFB nodes under the ordinary steps that the note Wake: the common-mode step at the reset release describes, and the short-step figures are taken as the circuit's. The wake bench in CI at ff_hot, run on the same commit, settles 7.834 us before READY.
-- The dc bench meets both rows at every crossing. The largest error is 0.0061% FS and the largest agreement 0.0061% FS, where the record of commit 6a2e465 read 0.0363% FS and −0.0323% FS at ss_cold_rclow.
+- The wake rows are judged on wake_short, the wake deck with a corner every 0.1 ns from 1 ns before to 40 ns after each CLK edge, and are met at every crossing: the integrators settle 7.834 to 7.835 us before READY with ENABLE at phase 0.48 and 11.740 to 11.742 us before it at 0.52. Read with `python3 scripts/wake_step.py` from the same runs, the common modes step by at most 4.08 mV (x1, ss_cold_rclow) and 4.87 mV (x2, ss_cold_rclow) from one clock to the next, within half the 10 mV band, and none ends further than 5.77 mV from its final value. On commit 29828ef the same crossings with the CI deck's ordinary steps missed at ff_hot_lowv and ff_hot_rchigh, where x2's common mode drifted by 13 to 18 mV after the release: a charge error of the ordinary steps on the floating CMFB nodes, gone with short steps (note Wake: the common-mode step at the reset release). The CI wake bench keeps its ordinary steps at tt, ss_cold and ff_hot, where it settles 7.834 us before READY; with short steps it costs about eight times the CPU (280 against 36 CPU s at ff_hot_rchigh, phase 0.48).
+- The dc bench meets both rows at every crossing. The largest error is 0.0061% FS and the largest agreement 0.0061% FS.
 - ota1's gain over the swing (VCM ± 0.25 V per side) is 63.75 dB at ff_hot_lowv against 66 dB: missed, and listed in signoff/pending (row crossing_gain_swing). The block bench does not use the top-level decks and reads the same figure as on commit 6a2e465.
 - The comparator window minus the decision time for 0.1 mV misses at every crossing (1.68 to 5.76 ns against 10 ns), as it does at the sign-off corners (pending row comp_window).
