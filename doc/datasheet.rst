@@ -325,8 +325,8 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-29828ef) and at the three crossings of ``make crossings`` (commit 29828ef, wake runs with short
-steps; with ordinary steps two crossings miss by numerical drift, Crossings record). At the release the
+29828ef) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
+extracted, the wake deck with short steps through every CLK edge; Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the
 sequence, and READY is low whenever ENABLE is low, also with CLK stopped.

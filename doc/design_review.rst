@@ -389,7 +389,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
        crossings`` at every corner and crossing, 7.83 to 11.74 us before READY at the three
        crossings on commit 6a2e465 (note Wake: the common-mode step at the reset release). On
        commit 29828ef the wake rows of ``make crossings`` miss with ordinary steps at ff_hot_lowv
-       and ff_hot_rchigh and are met by the same runs with short steps, 7.834 to 11.742 us before
-       READY (Crossings record; pending row crossing_wake_steps). The reset check in
+       and ff_hot_rchigh and are met by the same runs with short steps. ``make crossings`` now
+       judges them on wake_short, the wake deck with a corner every 0.1 ns through each CLK edge:
+       met at every crossing on commit bcc05e5, 7.834 to 11.742 us before READY, steps of at most
+       4.87 mV (Crossings record). The reset check in
        ``benches/measure.py`` and ``transistor_spectrum.py``, with tests of a pulse after the
        release and of a reset that never falls.

@@ -109,7 +109,7 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - The transistor records of `make spectrum` on commit 29828ef (four of 2048 clocks at each corner, −3 dBFS at 625 Hz, integ1 extracted with its 1.5 pF units) read 89.65 dB at tt and 87.23 dB at ss_cold against 85.61 and 86.55 dB for the model at the same tone phases, inside the spread of 16 model groups (84.94 to 90.51 and 84.83 to 90.28 dB), with no reset pulse and every clock phase kept. The records of commit 6a2e465 had broken 3.5 to 4.5 ms into the run (32.72 and 38.48 dB): single long steps at the phase 1 edge and after the wrap of the CLK pattern flipped the latch that the reset driver holds on ph1, and the integrators were reset. The flips were numerical, and commit 29828ef draws CLK with its wrap 400 ns before the rising edge and a corner every 2 ns through the phase edges (note Transistor records on the 1.5 pF integrator).
 - With kT/C held at its floor, the in-band noise of the first integrator is over the budget's thermal total at tt and ff_hot even with the 1.5 pF units, and the model's worst SNDR is 1.02 dB over the limit at ff_hot, short of the 2 dB of the sndr_margin row (CI run of 0c533bb; notes First-integrator noise against its budget and SNDR margin). The model leaves out the second stage's noise, the reference noise and clock jitter, and it takes the CMFB as ideal (model note).
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
-- `make crossings` on commit 29828ef (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0061% FS and a model agreement within 0.0061% FS. With the wake bench's ordinary steps the wake rows miss at ff_hot_lowv (settled 7.79 us after READY) and ff_hot_rchigh (3.89 us after READY), where x2's common mode drifts by 13 to 18 mV after the release; the same six runs with a breakpoint every 0.1 ns through every CLK edge settle 7.834 to 11.742 us before READY at every crossing, so the drift is numerical (pending row crossing_wake_steps, Crossings record). ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
+- `make crossings` on commit bcc05e5 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0061% FS and a model agreement within 0.0061% FS, and the wake rows on wake_short, the wake deck with a corner every 0.1 ns through each CLK edge: the integrators settle 7.834 to 11.742 us before READY, and the common modes step by at most 4.87 mV, within half the 10 mV band (Crossings record). With the CI deck's ordinary steps x2's common mode drifted by 13 to 18 mV after the release at ff_hot_lowv and ff_hot_rchigh (commit 29828ef), a charge error of the steps on the floating CMFB nodes; CI keeps the ordinary deck at its corners, where it meets the rows, because the short steps cost about eight times the CPU. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.4 dB at 332 Hz (CI run of 0c533bb).
 - The sinc3 decimator and the offset trim, which the specification leaves to later work, are not built. Both stand in signoff/pending (dec, trim), and the offset row judges the untrimmed part.
 

@@ -62,7 +62,15 @@ With the 22.87 um tail every common mode steps by at most 4.86 mV (x2 at ss_cold
     signoff sim scripts/crossings.toml wake --corner C --at enable_phase=0.48,0.52 --out build/wk/C
     python3 scripts/wake_step.py build/wk/C/spec/wake/*
     python3 scripts/wake_step.py --short-steps build/wk/C/spec/wake/C_enable_phase_0.48 build/short_C
+    signoff sim scripts/crossings.toml wake_short --corner C --at enable_phase=0.48,0.52 --out build/wks/C
 
 ## Crossings on the decks with short steps through the phase edges
 
 `make crossings` on commit 29828ef, where the top-level decks hold a corner every 2 ns through the phase edges, misses the wake rows with the bench's ordinary steps at ff_hot_lowv (ENABLE phase 0.48, settled 7.79 us after READY) and ff_hot_rchigh (both phases, 3.89 us after READY): x2's common mode drifts by 13 to 18 mV over the clocks after the release and comes back with a time constant of about 6 us. The six crossing runs again with `scripts/wake_step.py --short-steps` settle 7.834 to 7.835 us before READY at phase 0.48 and 11.74 us at 0.52, with steps of at most 4.07 mV (x1) and 4.87 mV (x2), so the drift is the charge error of the ordinary steps described above, now larger at ff_hot with the new corners. The wake bench at ff_hot on the same commit, with ordinary steps, settles 7.834 us before READY. `make crossings` does not yet rerun its wake runs with short steps, so its record shows the misses (pending row crossing_wake_steps, Crossings record).
+
+## Crossings judged with short steps
+
+`make crossings` now runs the wake rows on wake_short, the wake deck with a corner every 0.1 ns from 1 ns before to 40 ns after each CLK edge. The corners come from one clock period of a repeating PWL source, benches/short_steps.inc, written by `python3 scripts/wake_step.py --write-breakpoints`, whose wrap lies 400 ns before the rising edge as CLK's does; `--short-steps` uses the same source. At ff_hot_rchigh, ENABLE phase 0.48, it gave the steps of a source with every corner of the 60 us written out within 0.05 mV (x1 +3.07, x2 +1.17, vg1 +1.48 mV with both; largest distance from final 5.33 against 5.28 mV), and 280 CPU s against 36 for the ordinary deck.
+
+On commit bcc05e5 the crossings settle 7.834 to 7.835 us before READY at phase 0.48 and 11.740 to 11.742 us at 0.52, at ff_hot_lowv, ss_cold_rclow and ff_hot_rchigh, with steps of at most 4.08 mV (x1) and 4.87 mV (x2), both at ss_cold_rclow (Crossings record). The CI wake bench keeps the ordinary steps at its three corners, where it meets the rows with the same margins.
+
