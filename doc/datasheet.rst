@@ -115,7 +115,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 29828ef (``signoff run
+All figures come from the clean-clone CI run of commit 59aad88 (``signoff run
 signoff/cadtrilevel.toml``), with Cs1 = Cd1 = 6 pF and Ci1 = 12 pF, unless the row names another
 run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
@@ -325,7 +325,7 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-29828ef) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
+59aad88) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
 extracted, the wake deck with short steps through every CLK edge; Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the

@@ -57,7 +57,7 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 
 ## Results
 
-Figures from the clean-clone CI run of commit 29828ef (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 59aad88 (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ Figures from the clean-clone CI run of commit 29828ef (`signoff run signoff/cadt
 
 The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit 29828ef took 4966 s of wall time and 259.4 CPU minutes of benches on 8 cores: the six dc runs 146.0 of them, the three sine runs 70.3, the offset samples 14.7, wake 9.5, model 6.5, comp 4.8, comp_offset 3.2 and power 1.8. The machine was shared with eight single-thread transistor records and `make crossings` (load about 16), so these figures are not compared with earlier runs. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 59aad88 took 3214 s of wall time and 255.0 CPU minutes of benches on 8 cores: the six dc runs 137.3 of them, the three sine runs 74.8, the offset samples 14.5, wake 12.5, model 4.0, comp 3.8, comp_offset 3.1, power 2.3 and flow 1.3. Two to three single-thread ngspice runs and the decimator's flow runs shared the machine, so these figures are not compared with earlier runs either; the run of commit 29828ef, beside eight transistor records and `make crossings`, took 4966 s and 259.4 CPU minutes. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
