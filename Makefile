@@ -78,10 +78,10 @@ clean:
 	rm -rf build
 
 # FLOW
-# The stock OpenROAD flow on the sequencer, into build/flow.
+# The stock OpenROAD flow on the sequencer and the decimator, into build/flow.
 .PHONY: flow
 flow:
-	@echo "flow: flow/run_flow.sh, the stock OpenROAD flow (sky130hd) on rtl/seq.sv, slow and fast corners"
+	@echo "flow: flow/run_flow.sh, the stock OpenROAD flow (sky130hd) on rtl/dec.sv and rtl/seq.sv, slow and fast corners"
 	flow/run_flow.sh
 
 # The routed netlist as kit cells with the synthesised netlist's ports, for the top-level benches.
@@ -91,7 +91,7 @@ seq-routed: build/spice/seq_routed.spice
 build/spice/seq_routed.spice: flow/routed_spice.py build/flow/results/sky130hd/seq/base/6_final.v
 	python3 flow/routed_spice.py build/flow/results/sky130hd/seq/base/6_final.v $@
 
-build/flow/results/sky130hd/seq/base/6_final.v: rtl/seq.sv flow/config.mk flow/seq.sdc flow/report.tcl flow/run_flow.sh
+build/flow/results/sky130hd/seq/base/6_final.v: rtl/seq.sv rtl/dec.sv flow/config.mk flow/dec.mk flow/seq.sdc flow/dec.sdc flow/report.tcl flow/run_flow.sh
 	flow/run_flow.sh
 
 # MODEL
@@ -106,7 +106,7 @@ build/model/model_tb: rtl/model/cadtrilevel_model.sv rtl/model/model_tb.sv pytho
 # DATASHEET PLOTS
 # Drawn from the run folders of the last whole sign-off run and from model runs on its parameters.
 plots: venv model
-	@echo "plots: model spectrum, wake-up, DC transfer and SNDR sweeps from build/signoff/cadtrilevel/spec into doc/"
+	@echo "plots: model spectrum, decimated words, wake-up, DC transfer and SNDR sweeps from build/signoff/cadtrilevel/spec into doc/"
 	$(PYTHON) -m cadtrilevel.datasheet build/signoff/cadtrilevel/spec doc
 
 # TRANSISTOR SPECTRUM

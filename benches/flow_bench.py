@@ -7,6 +7,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 # Under signoff the flow runs in the bench's own folder.
 WORK = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build")), "flow")
+DESIGNS = ("seq", "dec")
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 MAX_CORES = 2
@@ -90,14 +91,18 @@ def check_derate(sdc_text):
 def read(path):
     if not os.path.isfile(path):
         raise ReportError(f"missing report {path}")
-    with open(path) as handle:
-        return handle.read()
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"unreadable report {path}: {error}") from None
 
 
-def figures(work):
-    reports = os.path.join(work, "reports/sky130hd/seq/base")
-    logs = os.path.join(work, "logs/sky130hd/seq/base")
-    results = os.path.join(work, "results/sky130hd/seq/base")
+# ONE DESIGN
+def figures(work, design):
+    reports = os.path.join(work, "reports/sky130hd", design, "base")
+    logs = os.path.join(work, "logs/sky130hd", design, "base")
+    results = os.path.join(work, "results/sky130hd", design, "base")
 
     check_derate(read(os.path.join(results, "6_final.sdc")))
     slacks = parse_corners(read(os.path.join(reports, "6_corners.rpt")))
@@ -120,6 +125,26 @@ def figures(work):
     }
 
 
+# WORST OVER THE DESIGNS
+# Each slack is the lower of the two designs. Each count is the sum of both rather than the
+# larger, so the total is the number of violations the flow left.
+def all_figures(work):
+    per_design = {}
+    for design in DESIGNS:
+        try:
+            per_design[design] = figures(work, design)
+        except ReportError as error:
+            raise ReportError(f"{design}: {error}") from None
+    values = {}
+    for name in per_design[DESIGNS[0]]:
+        design_values = [per_design[design][name] for design in DESIGNS]
+        values[name] = min(design_values) if name.endswith("_slack_ns") else sum(design_values)
+    for design in DESIGNS:
+        for name, value in per_design[design].items():
+            values[f"{design}_{name}"] = value
+    return values
+
+
 def main():
     cores = min(MAX_CORES, os.cpu_count() or 1)
     environment = dict(os.environ, NUM_CORES=str(cores), FLOW_WORK=WORK)
@@ -128,7 +153,7 @@ def main():
         sys.exit(f"flow bench: the flow script failed (exit {run.returncode})")
 
     try:
-        values = figures(WORK)
+        values = all_figures(WORK)
     except ReportError as error:
         sys.exit(f"flow bench: {error}")
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import statistics
@@ -6,10 +7,12 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from cadtrilevel import model, spectrum
+from cadtrilevel import decimator, model, spectrum
 from cadtrilevel.measure import MeasureError
 
 POINTS = 2 ** 16
@@ -22,6 +25,13 @@ SEEDS = range(1, 65)    # 64 seeds at each offset, since the worst of 16 missed 
 OFFSET_LIMIT_V = 6e-3   # offset row limit, so every part that passes it is covered
 JOBS = 2
 MIN_RUNS = 192
+
+# WORDS
+FULL_SCALE_V = 0.9
+SINE_OSR = 0            # rate 32, where the 1 kHz tone loses only the droop
+DC_OSR = 2              # rate 128, for DC and slow sensor signals
+DC_LEVELS = (0.0, 0.5, -0.5)
+DC_WORDS = 64
 
 
 def parameter_file(folder, given=None):
@@ -80,6 +90,54 @@ def sndr_sweep(executable, folder, params):
     return runs, picked
 
 
+def droop_db(frequency, rate):
+    """Sinc3 gain at a frequency against DC."""
+    x = math.pi * frequency / spectrum.CLOCK_HZ
+    return 60 * math.log10(abs(math.sin(rate * x) / (rate * math.sin(x))))
+
+
+def settled_words(codes, osr):
+    outputs = decimator.simulate(codes, osr)
+    return outputs.word[outputs.valid & outputs.settled]
+
+
+def words_figures(executable, folder, params):
+    """The decimator's words on model runs: the 1 kHz tone at rate 32, DC at rate 128."""
+    figures = {}
+
+    # SINE AT RATE 32
+    # Three words more than the record, so that 2048 settled words cover the same tone periods.
+    rate = decimator.rate(SINE_OSR)
+    frequency = TONE_BIN * spectrum.CLOCK_HZ / POINTS
+    _, codes = model.run(executable, os.path.join(folder, "codes_words_sine.txt"), params=params, seed=SEED,
+                         points=POINTS + 3 * rate, settle=SETTLE_CLOCKS, amplitude_dbfs=AMPLITUDE_DBFS,
+                         frequency_hz=frequency)
+    words = settled_words(codes, SINE_OSR)[-POINTS // rate:]
+    bitstream = spectrum.sndr(codes[-POINTS:], frequency)
+    decimated = spectrum.sndr(words / 2 ** 23, frequency, clock=spectrum.CLOCK_HZ / rate,
+                              osr=spectrum.OSR // rate)
+    figures["words_sndr_r32_db"] = decimated.sndr_db
+    figures["words_bitstream_sndr_db"] = bitstream.sndr_db
+    figures["words_sndr_loss_db"] = bitstream.sndr_db - decimated.sndr_db
+    figures["words_droop_1khz_db"] = droop_db(frequency, rate)
+
+    # DC AT RATE 128
+    rate = decimator.rate(DC_OSR)
+    noise, errors = [], []
+    for level in DC_LEVELS:
+        _, codes = model.run(executable, os.path.join(folder, f"codes_words_dc_{level:+.1f}.txt"), params=params,
+                             seed=SEED, points=(DC_WORDS + decimator.SETTLED_WORD) * rate,
+                             settle=SETTLE_CLOCKS, dc_fs=level)
+        words = settled_words(codes, DC_OSR)[-DC_WORDS:] / 2 ** 23
+        if len(words) < DC_WORDS:
+            raise MeasureError(f"{len(words)} settled words at rate {rate}, fewer than {DC_WORDS}")
+        noise.append(np.std(words) * FULL_SCALE_V * 1e6)
+        errors.append(100 * (np.mean(words) - level))
+    figures["words_noise_r128_uv"] = max(noise)
+    figures["words_error_r128_pct_fs"] = max(errors, key=abs)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of the real-number model at one corner")
     parser.add_argument("--params", help="parameter file, in place of the block runs")
@@ -94,6 +152,7 @@ def main(argv=None):
         runs, (worst_db, worst_seed, worst_offset_v) = sndr_sweep(executable, folder, params)
         _, ideal_tone = tone_run(executable, folder, "ideal", params, TONE_BIN, ideal=True)
         _, low_tone = tone_run(executable, folder, "330", params, LOW_TONE_BIN)
+        words = words_figures(executable, folder, params)
     except MeasureError as error:
         sys.exit(f"model_bench: {error}")
 
@@ -109,6 +168,8 @@ def main(argv=None):
     print(f"spur_330_db = {low_tone.worst_spur_dbc:.2f}")
     print(f"x1_peak_v = {max(figures['x1_peak_v'] for _, figures, _ in runs):.4f}")
     print(f"x2_peak_v = {max(figures['x2_peak_v'] for _, figures, _ in runs):.4f}")
+    for name, value in words.items():
+        print(f"{name} = {value:.4f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -333,6 +333,87 @@ sequence, and READY is low whenever ENABLE is low, also with CLK stopped.
 
 .. image:: wake_tt.png
 
+Decimator
+---------
+
+The decimator (dec) is a sinc3 filter in the logic supply, clocked by CLK and held in reset while
+READY is low. It reads DP and DN at each rising CLK edge as +1, −1 or 0 and delivers a word every R
+clocks. Every rate has the same full scale, so a word reads the input directly in units of 2\ :sup:`23`
+per 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - OSR[1:0]
+     - input
+     - ratio R: 00 is 32, 01 is 64, 10 is 128, 11 is 256; static while READY is high
+   * - WORD[23:0]
+     - output
+     - two's complement; −0.9 V reads −2\ :sup:`23` and +0.9 V reads 2\ :sup:`23` − 1 (saturated)
+   * - VALID
+     - output
+     - high for one CLK period with each new word
+   * - SETTLED
+     - output
+     - high from the third word after READY
+
+.. list-table::
+   :header-rows: 1
+
+   * - R
+     - word rate
+     - first settled word after READY
+     - droop at 1 kHz
+   * - 32
+     - 8 kHz
+     - 375 us
+     - −0.67 dB
+   * - 64
+     - 4 kHz
+     - 750 us
+     - −2.7 dB
+   * - 128
+     - 2 kHz
+     - 1.5 ms
+     - −11.8 dB
+   * - 256
+     - 1 kHz
+     - 3 ms
+     - sinc3 null
+
+A word covers the 3R − 2 codes before it, so the third word after READY is the first that holds no
+code from before it. An OSR change while READY is high restarts the filter as a reset would. R = 32
+serves a tone up to the 1 kHz band edge, where the droop is small. R = 128 and 256 serve DC and slow
+sensor signals.
+
+The words' figures come from the model bench (real-number model, seed 1 at the corner's own offset
+of the first integrator, noise from .noise of the blocks), run at tt by ``signoff sim
+signoff/cadtrilevel.toml model --corner tt`` on the working tree after commit 8667f15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Limit (project row)
+   * - SNDR of the words at R = 32, −3 dBFS 1 kHz
+     - 87.04 dB
+     -
+   * - bitstream SNDR of the same run less that of the words
+     - 0.15 dB
+     - 0.5 dB at most
+   * - rms noise of 64 settled words at R = 128, worst of 0 and ±0.5 FS
+     - 10.4 uV
+     - 28 uV at most
+   * - mean of those words less the input, largest
+     - 0.0036% FS
+     - ±0.5% FS
+
+.. image:: words_spectrum.png
+
 Application notes
 -----------------
 
@@ -347,8 +428,7 @@ Application notes
 - ENABLE. It is asynchronous. Codes before READY are not valid. The first 32 codes after READY
   still carry the start-up transient of the loop and are left out of every DC figure below.
 - Output. DP and DN change shortly after the falling CLK edge and are stable at the rising edge,
-  where they are read. A sinc3 decimator of 16 taps recovers a 1 kHz tone within ±0.05% FS of its
-  amplitude on the ideal loop (unit test of the sine fit, Python loop).
+  where they are read, and where the decimator reads them.
 - Low tones. For tones below about 340 Hz the chosen NTF leaves the third harmonic in band at
   about −72 dBc, so the SNDR there is about 72 dB. This is a property of the loop, seen in the
   ideal model as well.

@@ -395,3 +395,11 @@ yet, the case stands in ``signoff/pending`` under its own key.
        4.87 mV (Crossings record). The reset check in
        ``benches/measure.py`` and ``transistor_spectrum.py``, with tests of a pulse after the
        release and of a reset that never falls.
+   * - 38
+     - Positive full scale of the decimator wraps. A constant +1 gives a sinc3 sum of R cubed, which
+       scaled to the word is exactly +2^23 in every mode and reads as −2^23 in WORD[23:0].
+     - blocks a row
+     - WORD saturates, so −0.9 V reads −2^23 and +0.9 V reads 2^23 − 1 in every mode.
+     - The decimator bench runs constant +1 and −1 at every rate, bit-exact against the reference
+       model (row ``dec_bench``). Its planted fault, registers one bit short, wraps the +1 sum at
+       R = 256 and is caught there (note Sinc3 decimator).

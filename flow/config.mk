@@ -2,6 +2,7 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 REPO_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# flow/dec.mk includes this file and replaces the names, the design files and the floorplan.
 export DESIGN_NAME = seq
 export DESIGN_NICKNAME = seq
 export PLATFORM = sky130hd

@@ -32,3 +32,15 @@ def test_a_short_sweep_is_refused(monkeypatch):
         assert "fewer than 192" in str(error)
     else:
         raise AssertionError("a sweep of 48 runs was accepted")
+
+
+# WORDS
+def test_sinc3_droop_at_one_kilohertz():
+    assert abs(model_bench.droop_db(1000.0, 32) - -0.67) < 0.005
+    assert abs(model_bench.droop_db(1000.0, 128) - -11.8) < 0.05
+
+
+def test_settled_words_of_a_constant_code_are_its_full_scale():
+    words = model_bench.settled_words([1] * (128 * 6), model_bench.DC_OSR)
+    assert len(words) == 4
+    assert set(words) == {2 ** 23 - 1}

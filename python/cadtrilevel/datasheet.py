@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cadtrilevel import model, spectrum
+from cadtrilevel import decimator, model, spectrum
 from cadtrilevel.measure import MeasureError, read_wrdata, windowed_means
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -59,6 +59,38 @@ def plot_spectrum(spec, out):
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "model_spectrum.png", dpi=110)
+    plt.close(figure)
+
+
+# WORDS AGAINST THE BITSTREAM
+# Both records have bins of 3.9 Hz, so their levels per bin compare directly.
+def plot_words(spec, out):
+    rate = decimator.rate(0)
+    codes = spectrum.read_codes(spec / "model" / "tt" / "codes_words_sine.txt", spectrum.POINTS + 3 * rate)
+    outputs = decimator.simulate(codes, 0)
+    words = outputs.word[outputs.valid & outputs.settled][-spectrum.POINTS // rate:] / 2 ** 23
+    bitstream = codes[-spectrum.POINTS:]
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for values, clock, label in ((bitstream, spectrum.CLOCK_HZ, "bitstream"),
+                                 (words, spectrum.CLOCK_HZ / rate, f"words at R = {rate}")):
+        power = spectrum.power_spectrum(values)
+        power_db = 10 * np.log10(power / power[TONE_BIN - 1:TONE_BIN + 2].sum() + 1e-300)
+        frequency = np.arange(len(power)) * clock / len(values)
+        shown = frequency <= spectrum.CLOCK_HZ / (2 * rate)
+        result = spectrum.sndr(values, TONE_BIN * spectrum.CLOCK_HZ / spectrum.POINTS, clock=clock,
+                               osr=spectrum.OSR * len(values) // spectrum.POINTS)
+        axes.plot(frequency[shown][1:], power_db[shown][1:], linewidth=0.5,
+                  label=f"{label}, SNDR {result.sndr_db:.1f} dB")
+    axes.axvline(spectrum.CLOCK_HZ / (2 * spectrum.OSR), color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power per bin (dBc)")
+    axes.set_ylim(-180, 5)
+    axes.set_title("model at tt, -3 dBFS 1 kHz, seed 1: sinc3 words against the bitstream", fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "words_spectrum.png", dpi=110)
     plt.close(figure)
 
 
@@ -164,6 +196,7 @@ def main(argv=None):
     executable = model.binary()
 
     plot_spectrum(spec, out)
+    plot_words(spec, out)
     plot_wake(spec, out)
     plot_dc(spec, executable, work, out)
     plot_sndr(spec, executable, work, out)

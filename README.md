@@ -36,6 +36,7 @@ The loop is a feedforward (CIFF) structure with two delaying integrators and a t
 | rstdrv | spice/rstdrv.spice | reset and its complement for the switch gates, released a few ns into phase 1 |
 | tgate, tgate_small, nswitch, pswitch | spice/*.spice | switches (lvt transmission gates on every mid-rail node) |
 | seq | rtl/seq.sv, flow/ | wake-up sequencer, placed and routed by the stock OpenROAD flow on sky130hd; the top-level benches simulate the routed netlist as the kit's transistors |
+| dec | rtl/dec.sv, flow/ | sinc3 decimator (three integrators at CLK, three combs at CLK/R, 26-bit wrapping registers, no multiplier), R = 32 to 256; placed and routed by the same flow as seq. It reads DP and DN and feeds nothing back, so it runs in Icarus on recorded bitstreams and not in the ngspice decks (note Sinc3 decimator) |
 | model | rtl/model/cadtrilevel_model.sv | real-number model of the loop for Verilator and Icarus, with its parameters from block runs at each corner |
 
 The model steps the charge equations of both integrators as half circuits once per clock: capacitors as drawn with their MIM mismatch, OTA gain as a function of the output voltage, settling with a slew limit, the summing arrays, comparator offsets and hysteresis, the first integrator's offset, and kT/C and OTA noise as seeded Gaussian sequences whose power is an estimate from .noise. Its parameters come from `python -m cadtrilevel.blocks`, which simulates the blocks through the same netlist and corner as the bench that calls it (doc/notes/model.md).
@@ -54,6 +55,15 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 | ENABLE | in | asynchronous, low is power-down |
 | READY | out | high once the integrators have settled |
 | DP, DN | out | tri-level code: DP = +1, DN = −1, neither = 0 |
+
+The decimator, dec, is a separate logic cell clocked by CLK and reset by READY.
+
+| port | dir | description |
+|---|---|---|
+| OSR[1:0] | in | decimation ratio R = 32, 64, 128, 256; static while READY |
+| WORD[23:0] | out | two's complement, saturating; −0.9 V differential reads −2²³ and +0.9 V reads 2²³ − 1 in every mode |
+| VALID | out | high for one CLK period with each new word |
+| SETTLED | out | high from the third word after READY |
 
 ## Results
 
