@@ -115,7 +115,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 59aad88 (``signoff run
+All figures come from the clean-clone CI run of commit 84d89ec (``signoff run
 signoff/cadtrilevel.toml``), with Cs1 = Cd1 = 6 pF and Ci1 = 12 pF, unless the row names another
 run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
@@ -297,6 +297,20 @@ capacitors high), tt (1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, resistors a
      -
      - ≥ 0 ns
      - routed
+   * - Decimator setup slack (READY recovery)
+     - ss_n40C_1v60 library, 5% derate
+     - 387.3
+     -
+     -
+     - ≥ 0 ns
+     - routed
+   * - Decimator hold slack
+     - ff_n40C_1v95 library, 5% derate
+     -
+     -
+     - 0.268
+     - ≥ 0 ns
+     - routed
    * - Sequencer hold slack
      - ff_n40C_1v95 library, 5% derate
      -
@@ -325,7 +339,7 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-59aad88) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
+84d89ec) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
 extracted, the wake deck with short steps through every CLK edge; Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the
@@ -390,27 +404,40 @@ serves a tone up to the 1 kHz band edge, where the droop is small. R = 128 and 2
 sensor signals.
 
 The words' figures come from the model bench (real-number model, seed 1 at the corner's own offset
-of the first integrator, noise from .noise of the blocks), run at tt by ``signoff sim
-signoff/cadtrilevel.toml model --corner tt`` on the working tree after commit 8667f15.
+of the first integrator, noise from .noise of the blocks) in the clean-clone CI run of commit
+84d89ec.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
+     - ff_hot
      - Limit (project row)
    * - SNDR of the words at R = 32, −3 dBFS 1 kHz
      - 87.04 dB
+     - 86.55 dB
+     - 86.11 dB
      -
    * - bitstream SNDR of the same run less that of the words
      - 0.15 dB
-     - 0.5 dB at most
+     - 0.72 dB
+     - 0.19 dB
+     - 0.5 dB at most (missed at ss_cold)
    * - rms noise of 64 settled words at R = 128, worst of 0 and ±0.5 FS
      - 10.4 uV
+     - 12.8 uV
+     - 11.6 uV
      - 28 uV at most
    * - mean of those words less the input, largest
      - 0.0036% FS
+     - 0.0027% FS
+     - 0.0043% FS
      - ±0.5% FS
+
+At ss_cold the decimation to R = 32 aliases shaped quantization noise from around 8 kHz into the
+band, which costs 0.2 to 0.9 dB over seeds 1 to 16 (note Sinc3 decimator).
 
 .. image:: words_spectrum.png
 
@@ -436,9 +463,9 @@ Application notes
 Plots
 -----
 
-The model spectrum, the SNDR sweeps, the DC transfer and the wake-up waveform are drawn by
-``make plots`` (python/cadtrilevel/datasheet.py) from the run folders of the clean-clone CI run of
-commit 0c533bb and from model runs on the parameters of that run. The DC transfer puts the
+The model spectrum, the decimated words, the SNDR sweeps, the DC transfer and the wake-up waveform
+are drawn by ``make plots`` (python/cadtrilevel/datasheet.py) from the run folders of the
+clean-clone CI run of commit 84d89ec and from model runs on the parameters of that run. The DC transfer puts the
 transistor points (mean over the window starts, integ1 extracted) on the model's curve, with the
 model's noise off. The two transistor spectra come from ``make spectrum`` and are described under
 Not met.
@@ -474,8 +501,9 @@ Not met
 - ota1's DC gain over VCM ± 0.25 V per side is 63.75 dB at the crossing of ff, 85 °C and 1.62 V
   against 66 dB (``make crossings`` on commit 6a2e465, extracted). Its gain at VCM there is 70.98 dB,
   and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record).
-- No decimator and no offset trim are built yet. DP and DN carry the tri-level bitstream, and the
-  offset row judges the untrimmed part.
+- The words at R = 32 lose 0.72 dB of SNDR against the bitstream at ss_cold (model, seed 1, CI run
+  of 84d89ec) against the 0.5 dB of the project row, because the decimation aliases shaped noise
+  into the band. No offset trim is built yet, and the offset row judges the untrimmed part.
 - The stretch offset of 3 mV is missed (4.32 mV, extracted, CI run of 0c533bb; 3.25 mV with the
   0.5 pF units in the run of 45ceafc).
 - Tones below about 340 Hz give an SNDR near 72 dB (model, CI run of 0c533bb), from the third harmonic that the chosen

@@ -67,7 +67,7 @@ The decimator, dec, is a separate logic cell clocked by CLK and reset by READY.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 59aad88 (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 84d89ec (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -86,7 +86,10 @@ Figures from the clean-clone CI run of commit 59aad88 (`signoff run signoff/cadt
 | VDDA current in power-down (pd_current) | 500 nA | 1.65 nA | ff_hot | met |
 | active power (active_power) | 300 uW | 87.6 uW | tt | met |
 | sequencer testbench failures / unknown outputs | 0 | 0 / 0 | Icarus, RTL and model | met |
-| sequencer setup / hold slack, 5% derate (flow) | 0 ns at least | 1951.9 / 0.253 ns | slow / fast | met |
+| sequencer and decimator setup / hold slack, 5% derate (flow) | 0 ns at least | 387.3 / 0.253 ns | dec slow / seq fast | met |
+| decimator testbench failures / unknown outputs (project rows) | 0 | 0 / 0 | Icarus, model and transistor bitstreams | met |
+| words' SNDR at R = 32 against the bitstream's, model (project row) | 0.5 dB at most | 0.72 dB | ss_cold | missed (pending) |
+| words' noise / mean error at R = 128, DC at 0 and ±0.5 FS, model (project rows) | 28 uV / ±0.5% FS | 12.8 uV / 0.0043% FS | ss_cold / ff_hot | met |
 | routing DRC and antenna violations (flow) | 0 | 0 | stock flow | met |
 | switch on-resistance, Cs1, Cd1 and Ci1 paths (project row) | 5 kohm | 3.35 kohm | ss_cold | met |
 | x1 step error for codes 0, +1, -1 (project row) | 1% FS | 0.032% FS | ss_cold | met |
@@ -98,7 +101,7 @@ Figures from the clean-clone CI run of commit 59aad88 (`signoff run signoff/cadt
 
 The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit 59aad88 took 3214 s of wall time and 255.0 CPU minutes of benches on 8 cores: the six dc runs 137.3 of them, the three sine runs 74.8, the offset samples 14.5, wake 12.5, model 4.0, comp 3.8, comp_offset 3.1, power 2.3 and flow 1.3. Two to three single-thread ngspice runs and the decimator's flow runs shared the machine, so these figures are not compared with earlier runs either; the run of commit 29828ef, beside eight transistor records and `make crossings`, took 4966 s and 259.4 CPU minutes. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 84d89ec, the only job on the machine, took 2568 s of wall time (signoff 2287 s) and 226.6 CPU minutes of benches on 8 cores: the six dc runs 126.5 of them, the three sine runs 62.3, the offset samples 9.2, wake 9.2, the flow of seq and dec 6.5, model 4.1, comp 3.3, comp_offset 2.8 and power 1.6. The last sine run, started late, sets the wall time. Both the CPU budget of 90 minutes and the decimator issue's 25 minutes of wall time are missed (pending rows cpu_budget and ci_wall); the cuts tried are in the note Bench CPU time. The run of commit 59aad88, beside two to three single-thread ngspice runs, took 3214 s and 255.0 CPU minutes. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 
@@ -121,7 +124,8 @@ The first integrator is drawn as one leaf cell by scripts/integ1_layout.py (klay
 - Outside CI, on commit 4ff028c, `make mismatch` measured all 16 samples of the dc bench at tt (±0.5 FS, 8 samples each) within -0.236 to +0.182% FS, sigma 0.15% FS (schematic, integ1 extracted; DC error over mismatch record).
 - `make crossings` on commit bcc05e5 (integ1 extracted) met the dc rows at the three crossings that are not corners, within 0.0061% FS and a model agreement within 0.0061% FS, and the wake rows on wake_short, the wake deck with a corner every 0.1 ns through each CLK edge: the integrators settle 7.834 to 11.742 us before READY, and the common modes step by at most 4.87 mV, within half the 10 mV band (Crossings record). With the CI deck's ordinary steps x2's common mode drifted by 13 to 18 mV after the release at ff_hot_lowv and ff_hot_rchigh (commit 29828ef), a charge error of the steps on the floating CMFB nodes; CI keeps the ordinary deck at its corners, where it meets the rows, because the short steps cost about eight times the CPU. ota1's gain over VCM ± 0.25 V per side misses at ff_hot_lowv (ff, 85 C, 1.62 V) with 63.75 dB against 66 dB, and is pending. Its gain at VCM is 70.98 dB there, and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record). The comparator window misses at every crossing as at the corners.
 - For tones below about 340 Hz the loop puts its third harmonic in band at about -72 dBc, a property of the chosen NTF: the model reads 72.4 to 73.4 dB at 332 Hz (CI run of 0c533bb).
-- The sinc3 decimator and the offset trim, which the specification leaves to later work, are not built. Both stand in signoff/pending (dec, trim), and the offset row judges the untrimmed part.
+- The offset trim, which the specification leaves to later work, is not built. It stands in signoff/pending (trim), and the offset row judges the untrimmed part.
+- The decimator's words at R = 32 lose 0.72 dB of SNDR against the bitstream at ss_cold (model, seed 1; 0.20 to 0.87 dB over seeds 1 to 16) against the project row's 0.5 dB. The decimation aliases shaped quantization noise from around 8 kHz into the band, and ss_cold, with the least thermal noise, shows it most (pending, note Sinc3 decimator).
 
 ## Use
 

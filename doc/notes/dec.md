@@ -105,3 +105,17 @@ The input level of that transistor run is 0.70795 FS, so the words recover the t
 ## Planted fault
 
 tests/faults/dec_integrator_short.patch sizes the integrator and comb registers at 1 + 3·log2(256) = 25 bits, one bit short. Every sum from −2^24 to 2^24 − 1 still comes out exact, because the wrap hides the missing bit, but the sum of a constant +1 at R = 256 is +2^24 and wraps to −2^24. On a copy of the tree with the patch applied (`patch -p1` from the root), the bench printed `failures = 4` and `unknown_outputs = 0`. The four failures are the settled words of plus_r256, each reading 800000 against 7fffff. Every other segment passed, since no other sum reaches 2^24, so only the full-scale segments catch a register one bit short.
+
+## Words on the model
+
+The model bench decimates model runs with the reference model. At R = 32 it takes a −3 dBFS 1 kHz tone (seed 1, the corner's own offset) and compares the SNDR of the 2048 settled words with that of the same 65536 codes. At R = 128 it takes 64 settled words for DC inputs at 0 and ±0.5 FS. In the clean-clone CI run of commit 84d89ec:
+
+| figure | tt | ss_cold | ff_hot | project row |
+|---|---|---|---|---|
+| words' SNDR at R = 32 (dB) | 87.04 | 86.55 | 86.11 | |
+| bitstream SNDR less words' SNDR (dB) | 0.150 | 0.721 | 0.188 | 0.5 at most, missed at ss_cold |
+| rms noise of the words at R = 128, worst input (uV) | 10.4 | 12.8 | 11.6 | 28 at most |
+| mean word less the input at R = 128, largest (% FS) | 0.0036 | 0.0027 | 0.0043 | ±0.5 |
+
+The sinc3 droop at 1 kHz is −0.67 dB at R = 32. The loss at ss_cold is the decimator's and not the seed's alone: over seeds 1 to 16 it reads 0.20 to 0.87 dB there (median 0.52), against medians of 0.14 dB at tt and 0.13 dB at ff_hot. Filtering the codes by the sinc3 at full rate costs about 0.2 dB at ss_cold (seeds 1 to 3), because the droop takes the signal down by more than the noise spread over the band. The rest comes with the decimation. The sinc3 at R = 32 attenuates 7 kHz by only 51 dB, and there the NTF lifts the shaped quantization noise by about 34 dB over its density at 1 kHz, so that noise aliases into the band. ss_cold has the least thermal noise of the three corners, so the aliased share is largest there. The row stays pending (signoff/pending).
+
