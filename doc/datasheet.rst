@@ -115,7 +115,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 84d89ec (``signoff run
+All figures come from the clean-clone CI run of commit 37da587 (``signoff run
 signoff/cadtrilevel.toml``), with Cs1 = Cd1 = 6 pF and Ci1 = 12 pF, unless the row names another
 run. Transistor rows simulate integ1 as
 its extracted layout (capacitance) and every other cell from its schematic. Model rows run the
@@ -339,7 +339,7 @@ The reset driver releases them 3.5 to 5.9 ns after the next phase 1 begins, what
 sequencer's gate delays, and READY rises one clock later. READY therefore follows ENABLE by
 13.75 to 17.5 us, depending on where ENABLE falls in the CLK period, and the integrators have
 settled 7.8 to 11.7 us before it at every corner (wake bench, integ1 extracted, CI run of
-84d89ec) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
+37da587) and at the three crossings of ``make crossings`` (commit bcc05e5, schematic with integ1
 extracted, the wake deck with short steps through every CLK edge; Crossings record). At the release the
 output common modes step by at most 4.9 mV, within half of the 10 mV band that defines settled
 (wake runs with short steps, note Wake: the common-mode step at the reset release). A low pulse on ENABLE of any length clears the
@@ -405,7 +405,7 @@ sensor signals.
 
 The words' figures come from the model bench (real-number model, seed 1 at the corner's own offset
 of the first integrator, noise from .noise of the blocks) in the clean-clone CI run of commit
-84d89ec.
+37da587.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ Plots
 
 The model spectrum, the decimated words, the SNDR sweeps, the DC transfer and the wake-up waveform
 are drawn by ``make plots`` (python/cadtrilevel/datasheet.py) from the run folders of the
-clean-clone CI run of commit 84d89ec and from model runs on the parameters of that run. The DC transfer puts the
+clean-clone CI run of commit 37da587 and from model runs on the parameters of that run. The DC transfer puts the
 transistor points (mean over the window starts, integ1 extracted) on the model's curve, with the
 model's noise off. The two transistor spectra come from ``make spectrum`` and are described under
 Not met.
@@ -502,7 +502,7 @@ Not met
   against 66 dB (``make crossings`` on commit 6a2e465, extracted). Its gain at VCM there is 70.98 dB,
   and the model at that crossing reads a worst SNDR of 85.47 dB over 192 runs (Crossings record).
 - The words at R = 32 lose 0.72 dB of SNDR against the bitstream at ss_cold (model, seed 1, CI run
-  of 84d89ec) against the 0.5 dB of the project row, because the decimation aliases shaped noise
+  of 37da587) against the 0.5 dB of the project row, because the decimation aliases shaped noise
   into the band. No offset trim is built yet, and the offset row judges the untrimmed part.
 - The stretch offset of 3 mV is missed (4.32 mV, extracted, CI run of 0c533bb; 3.25 mV with the
   0.5 pF units in the run of 45ceafc).

@@ -67,7 +67,7 @@ The decimator, dec, is a separate logic cell clocked by CLK and reset by READY.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 84d89ec (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
+Figures from the clean-clone CI run of commit 37da587 (`signoff run signoff/cadtrilevel.toml`), with integ1's 1.5 pF units (Cs1 = Cd1 = 6 pF, Ci1 = 12 pF), at the tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) corners. Every bench that holds integ1 simulates its extracted netlist (capacitance), and every other cell is simulated from its schematic; the sequencer is the routed netlist of the stock flow. Model rows run the real-number model on parameters from block runs at the same corner, with the noise estimated from .noise and held at its kT/C floor. The SNDR is the worst of 64 seeds at each of three offsets of the first integrator (its systematic value and ±6 mV), 192 runs a corner. Worst means worst over the corners that the row covers. doc/datasheet.rst gives every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ Figures from the clean-clone CI run of commit 84d89ec (`signoff run signoff/cadt
 
 The model's worst SNDR is 85.18, 86.09 and 85.02 dB at tt, ss_cold and ff_hot, with medians over the 192 runs of 87.03, 87.54 and 86.78 dB, and every worst run sits at the systematic offset. The 2 dB margin of the project row sndr_margin is met only at ss_cold (pending, note SNDR margin). The model reads 92.5 dB in its ideal mode and 72.4 to 73.4 dB for a -3 dBFS tone at 332 Hz, where the chosen NTF leaves the third harmonic in band. The planted circuit fault of the model (the NMOS cascode bias diode drawn 2 um long instead of 20 um) takes the model's worst SNDR to 53.6 to 79.6 dB over the corners, and the run caught all three faults of signoff/cadtrilevel.toml and the layout fault of integ1. Every top-level bench counted one phase 1, one phase 2 and one comparator clock in each of its clock periods.
 
-The clean-clone run of commit 84d89ec, the only job on the machine, took 2568 s of wall time (signoff 2287 s) and 226.6 CPU minutes of benches on 8 cores: the six dc runs 126.5 of them, the three sine runs 62.3, the offset samples 9.2, wake 9.2, the flow of seq and dec 6.5, model 4.1, comp 3.3, comp_offset 2.8 and power 1.6. The last sine run, started late, sets the wall time. Both the CPU budget of 90 minutes and the decimator issue's 25 minutes of wall time are missed (pending rows cpu_budget and ci_wall); the cuts tried are in the note Bench CPU time. The run of commit 59aad88, beside two to three single-thread ngspice runs, took 3214 s and 255.0 CPU minutes. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
+The clean-clone run of commit 37da587, the only job on the machine, took 2405 s of wall time (signoff 2148 s) and 212.3 CPU minutes of benches on 8 cores: the six dc runs 123.3 of them, the three sine runs 57.3, the offset samples 7.3, wake 6.9, the flow of seq and dec 5.8, model 3.9, comp 3.1, comp_offset 2.5 and power 1.3. The last sine run, started late, sets the wall time. Both the CPU budget of 90 minutes and the decimator issue's 25 minutes of wall time are missed (pending rows cpu_budget and ci_wall); the cuts tried are in the note Bench CPU time. The run of commit 84d89ec, the same benches alone on the machine, took 2568 s and 226.6 CPU minutes. The run of commit 59aad88, beside two to three single-thread ngspice runs, took 3214 s and 255.0 CPU minutes. The CLK corners through the phase edges cost about 1.3 times the CPU of a dc run and 1.6 to 1.9 times that of a wake run (the same benches at the crossings on 6a2e465 and 29828ef, both beside eight records), which puts an unloaded run near 180 CPU minutes (estimate, not measured), or about 90 minutes of benches on 2 cores. The run of commit bfc682b, on an unloaded machine with the 0.5 pF units and the earlier CLK, took 1535 s and 141.1 CPU minutes (dc 73.4, sine 34.6). Both are over the budget of 90 (pending). The top-level decks start CLK's repeating pattern 400 ns before its rising edge, so that the step after the wrap, which ngspice does not bound, ends before the edge; they hold a corner every 2 ns through the phase edges, count their clock phases, and fail a run whose reset rises again after its release (notes Lost clock period and Transistor records on the 1.5 pF integrator). integ1 alone gives SIGNOFF PASS (DRC, LVS, extraction, the ota1 bench on the extracted netlist and its planted fault).
 
 ![Bitstream and its sinc3 output at tt](doc/sine_tt.png)
 

@@ -108,7 +108,7 @@ tests/faults/dec_integrator_short.patch sizes the integrator and comb registers 
 
 ## Words on the model
 
-The model bench decimates model runs with the reference model. At R = 32 it takes a −3 dBFS 1 kHz tone (seed 1, the corner's own offset) and compares the SNDR of the 2048 settled words with that of the same 65536 codes. At R = 128 it takes 64 settled words for DC inputs at 0 and ±0.5 FS. In the clean-clone CI run of commit 84d89ec:
+The model bench decimates model runs with the reference model. At R = 32 it takes a −3 dBFS 1 kHz tone (seed 1, the corner's own offset) and compares the SNDR of the 2048 settled words with that of the same 65536 codes. At R = 128 it takes 64 settled words for DC inputs at 0 and ±0.5 FS. In the clean-clone CI run of commit 37da587:
 
 | figure | tt | ss_cold | ff_hot | project row |
 |---|---|---|---|---|
