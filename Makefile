@@ -33,9 +33,9 @@ seq-sim: build/seq_tb.vvp
 	$(VVP) -n build/seq_tb.vvp | tee build/seq_tb.log
 	tail -n 1 build/seq_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
 
-build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
+build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/check.svh
 	mkdir -p build
-	$(IVERILOG) -g2012 -Wall -o $@ rtl/seq.sv tests/seq_tb.sv
+	$(IVERILOG) -g2012 -Wall -I tests -o $@ rtl/seq.sv tests/seq_tb.sv
 
 # TESTS
 test: venv seq seq-sim model

@@ -82,7 +82,7 @@ def simulate(folder, stimulus_path, rtl=RTL):
     try:
         with open(stimulus_path) as file:
             clocks = sum(1 for _ in file)
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image, rtl, TESTBENCH], check=True)
+        subprocess.run(["iverilog", "-g2012", "-Wall", "-I", os.path.dirname(TESTBENCH), "-o", image, rtl, TESTBENCH], check=True)
         result = subprocess.run(["vvp", "-n", image, f"+stimulus={stimulus_path}", f"+clocks={clocks}"],
                                 check=True, capture_output=True, text=True)
     except (OSError, subprocess.CalledProcessError) as error:

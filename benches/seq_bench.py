@@ -21,7 +21,7 @@ def results(name, lines):
 
 def simulate(name, folder, sources, arguments=()):
     image = os.path.join(folder, f"{name}.vvp")
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image, *sources], check=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "tests"), "-o", image, *sources], check=True)
     result = subprocess.run(["vvp", "-n", image, *arguments], check=True, capture_output=True, text=True)
     return results(name, result.stdout.splitlines())
 

@@ -22,15 +22,7 @@ module dec_tb;
   // CLOCK
   always #(HALF) clk = ~clk;
 
-  // CHECKS
-  task automatic check(input bit condition, input string message);
-    if (condition)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.3f ns: %s", $realtime, message);
-    end
-  endtask
+`include "check.svh"
 
   task automatic check_known(input string where);
     check((^{word, valid, settled}) !== 1'bx,

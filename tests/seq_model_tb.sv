@@ -30,15 +30,7 @@ module seq_model_tb;
       clk = ~clk;
   end
 
-  // CHECKS
-  task automatic check(input bit condition, input string message);
-    if (condition)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.3f ns: %s", $realtime, message);
-    end
-  endtask
+`include "check.svh"
 
   task automatic check_known(input string where);
     check((^{run, rst, ready, settled, dp, dn}) !== 1'bx,

@@ -49,15 +49,7 @@ module seq_tb;
     ready_changes = 0;
   endtask
 
-  // CHECKS
-  task automatic check(input bit condition, input string message);
-    if (condition)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.3f ns: %s", $realtime, message);
-    end
-  endtask
+`include "check.svh"
 
   task automatic check_known(input string where);
     check((^{run, rst, ready}) !== 1'bx,

@@ -65,7 +65,7 @@ def test_outputs_come_from_flops(netlist):
 
 def test_rtl_testbench(tmp_path):
     binary = tmp_path / "seq_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", binary, ROOT / "rtl/seq.sv", ROOT / "tests/seq_tb.sv"],
+    subprocess.run(["iverilog", "-g2012", "-I", ROOT / "tests", "-o", binary, ROOT / "rtl/seq.sv", ROOT / "tests/seq_tb.sv"],
                    check=True)
     result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True)
     lines = result.stdout.strip().splitlines()
