@@ -13,7 +13,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from cadtrilevel import decimator, model, spectrum
-from cadtrilevel.measure import MeasureError
+from cadtrilevel.measure import MeasureError, sinc3_gain
 
 POINTS = 2 ** 16
 SETTLE_CLOCKS = 512
@@ -92,8 +92,7 @@ def sndr_sweep(executable, folder, params):
 
 def droop_db(frequency, rate):
     """Sinc3 gain at a frequency against DC."""
-    x = math.pi * frequency / spectrum.CLOCK_HZ
-    return 60 * math.log10(abs(math.sin(rate * x) / (rate * math.sin(x))))
+    return 20 * math.log10(abs(sinc3_gain(frequency, spectrum.CLOCK_HZ, rate)))
 
 
 def settled_words(codes, osr):
