@@ -51,13 +51,13 @@ Ports
      - reference, 1.35, 0.45 and 0.9 V
    * - IBIAS
      - input
-     - bias current, 5 uA sunk from the pin
+     - bias current, 5 uA into the pin, gated with ENABLE by its source
    * - CLK
      - input
      - sampling clock, 256 kHz, 50% duty, VDDD levels
    * - ENABLE
      - input
-     - asynchronous, low is power-down
+     - asynchronous, low is power-down, low while the supplies rise
    * - READY
      - output
      - high once the integrators have settled after ENABLE
@@ -452,8 +452,10 @@ Application notes
   but the source should be gated with ENABLE all the same.
 - Clock. CLK must run whenever ENABLE is high. The integrators settle in phase 2 (CLK low), so a
   duty cycle far from 50% costs settling time.
-- ENABLE. It is asynchronous. Codes before READY are not valid. The first 32 codes after READY
-  still carry the start-up transient of the loop and are left out of every DC figure below.
+- ENABLE. It is asynchronous. Hold ENABLE low while VDDA and VDDD rise. Only ENABLE low clears
+  the sequencer, so with ENABLE high at power-up READY can rise with the integrators never reset.
+  Codes before READY are not valid. The first 32 codes after READY still carry the start-up
+  transient of the loop and are left out of every DC figure below.
 - Output. DP and DN change shortly after the falling CLK edge and are stable at the rising edge,
   where they are read, and where the decimator reads them.
 - Low tones. For tones below about 340 Hz the chosen NTF leaves the third harmonic in band at

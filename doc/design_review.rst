@@ -403,3 +403,9 @@ yet, the case stands in ``signoff/pending`` under its own key.
      - The decimator bench runs constant +1 and −1 at every rate, bit-exact against the reference
        model (row ``dec_bench``). Its planted fault, registers one bit short, wraps the +1 sum at
        R = 256 and is caught there (note Sinc3 decimator).
+   * - 39
+     - Power-up with ENABLE high. Only ENABLE low clears the sequencer, so READY can rise with the
+       integrators never reset.
+     - blocks wake
+     - Datasheet and README: ENABLE low while the supplies rise.
+     - Power-up runs in the message of this row's commit.

@@ -50,9 +50,9 @@ The coefficients come from `make ntf` (python/cadtrilevel/ntf.py): a maximally f
 | VDDA, VDDD, VSS | supply | 1.62 to 1.98 V analog and logic supplies, one ground |
 | INP, INN | in | differential input, common mode 0.9 V, ±0.45 V per side at full scale |
 | REFP, REFN, VCM | in | bench reference, 1.35, 0.45 and 0.9 V |
-| IBIAS | in | 5 uA sunk from the bench, which gates it with ENABLE |
+| IBIAS | in | 5 uA into the pin, gated with ENABLE by its source |
 | CLK | in | 256 kHz, 50% duty, VDDD levels |
-| ENABLE | in | asynchronous, low is power-down |
+| ENABLE | in | asynchronous, low is power-down, low while the supplies rise |
 | READY | out | high once the integrators have settled |
 | DP, DN | out | tri-level code: DP = +1, DN = −1, neither = 0 |
 

@@ -1,10 +1,10 @@
 # Bias
 
-The bias block turns the 5 uA sunk at IBIAS into the four gate voltages of both OTAs. The reference current flows through a series switch into an NMOS diode, whose gate is vbn. Mirrors from vbn feed a PMOS diode for vbp and a long PMOS lvt diode for vbpc, and a PMOS mirror from vbp feeds a long NMOS diode for vbnc. ota2 uses the same voltages with a quarter of the device widths.
+The bias block turns the 5 uA fed into IBIAS into the four gate voltages of both OTAs. The reference current flows through a series switch into an NMOS diode, whose gate is vbn. Mirrors from vbn feed a PMOS diode for vbp and a long PMOS lvt diode for vbpc, and a PMOS mirror from vbp feeds a long NMOS diode for vbnc. ota2 uses the same voltages with a quarter of the device widths.
 
 | port | dir | description |
 |---|---|---|
-| ibias | in | 5 uA sunk from the bench source, which returns to VDDA with 10 Mohm beside it |
+| ibias | in | 5 uA into the pin from the bench source on VDDA, with 10 Mohm beside it |
 | en | in | ENABLE at VDDD levels, high is on |
 | vdda, vss | supply | analog supply and ground |
 | vbp | out | PMOS tail and source gates |
