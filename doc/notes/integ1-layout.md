@@ -72,4 +72,4 @@ The ota1 row of `signoff run signoff/integ1.toml` simulates the ota1 bench on th
 
 The schematic is written as the drawn fingers, so the gains agree within 0.05 dB. The extracted wiring lowers the unity-gain frequency by about 10% against the schematic (1.22, 1.19 and 1.24 MHz).
 
-DRC is clean in the kit's KLayout deck and in Magic's full rules, and netgen matches Magic's extraction with the schematic, in the same run.
+DRC is clean in the two rule sets that `signoff run signoff/integ1.toml` runs, the kit's manufacturing-rule KLayout deck and Magic's full rules, and netgen matches Magic's extraction with the schematic, in the same run. Neither of those two checks the nitride poly cut round a poly contact outside a core cell (Magic does not read npc from GDS), so that rule, licon.15 (npc 0.1 um beyond every poly licon), was run on the same layout with the kit's other KLayout deck, sky130A.lydrc with its front-end rules turned on: no item. That deck's other items are licon.12 on the 7 diffusions that are more than 5.7 um across both ways, which the rule as coded there flags whatever their contacts (every source and drain stripe is contacted along its length), and m3.3ab and m4.5ab at 76 places each, edge pairs at zero distance where a part of a metal shape wider than 3 um meets a narrower part of the same shape.
