@@ -116,9 +116,9 @@ def mos(c, x, kind, w, l, stripes, gates, lvt=False, body="vss"):
         c.box("li", xc - 0.085, yc - 0.165, xc + 0.085, yc + 0.165)
         c.box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         contacts[net].append(xc)
-    # npc 0.1 um beyond every poly licon on all sides (licon.15): half the 0.17 um cut plus 0.1 um
-    heads = [xc for net in rails for xc in contacts[net]]
-    c.box("npc", min(heads) - 0.185, rail_y[0] - 0.185, max(heads) + 0.185, rail_y[-1] + 0.185)
+    # npc 0.1 um beyond every poly licon on all sides (licon.15): half the 0.17 um cut plus 0.1 um,
+    # from the first gate's contact to the last one's
+    c.box("npc", left + SD + l / 2 - 0.185, rail_y[0] - 0.185, right - SD - l / 2 + 0.185, rail_y[-1] + 0.185)
     for k, net in enumerate(rails):
         xs = left - 0.45 - LANE * k
         c.box("met1", xs - 0.145, rail_y[k] - 0.145, max(contacts[net]) + 0.145, rail_y[k] + 0.145)
